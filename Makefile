@@ -28,3 +28,18 @@ test: all
 
 clean:
 	rm -rf build
+
+# bench stimulus from the pattern files
+CASES := build/cases/main.spice build/cases/mac.spice build/cases/ripple.spice \
+	build/cases/energy.spice build/cases/latency.spice
+netlists: $(CASES)
+build/cases/main.spice: tests/cases/main_patterns.txt scripts/stimulus.py scripts/conversions.py
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --write --late-act 1=0000000000000001
+build/cases/mac.spice: tests/cases/mac_patterns.txt scripts/stimulus.py scripts/conversions.py
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --lsb --gain --stack
+build/cases/ripple.spice: tests/cases/ripple_patterns.txt scripts/stimulus.py scripts/conversions.py
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --ripple
+build/cases/energy.spice: tests/cases/energy_patterns.txt scripts/stimulus.py scripts/conversions.py
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)
+build/cases/latency.spice: tests/cases/latency_patterns.txt scripts/stimulus.py scripts/conversions.py
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)

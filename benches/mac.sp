@@ -1,0 +1,23 @@
+silver-tally mac: sixteen patterns with weights set by initial conditions
+.include $ROOT/spice/silver_tally.spice
+.include $ROOT/spice/sar_ctrl_cosim.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/cases/mac.spice
+
+* supply through the package's resistance and inductance
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd_pkg 0.5
+lsupply vdd_pkg vdd 0.5n
+* decoupling of the shared rail on the chip, with its series resistance
+cdecap vdd vdd_esr 200p
+resr vdd_esr 0 1
+
+.option reltol=1e-4
+* KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
+* devices) make this deck about four times faster.
+.options klu xtrtol=7
+.control
+set num_threads=1
+.include $ROOT/build/cases/mac.run0.control.spice
+.endc
+.end

@@ -1,0 +1,25 @@
+silver-tally ripple: eight patterns quiet and with 20 mV and 50 mV of 25 MHz ripple on VDD
+.include $ROOT/spice/silver_tally.spice
+.include $ROOT/spice/sar_ctrl_cosim.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/cases/ripple.spice
+
+* ripple source behind the package's resistance and inductance
+* The phase steps by 90 degrees between conversions, three cycles before
+* each START, so the four patterns of a set see the four phases.
+bsupply vdd_src 0 v = {vdd} + {ripple_pp}/2 * sin(2*3.14159265*25e6*time + v(ripple_phase)*3.14159265/180)
+rsupply vdd_src vdd_pkg 0.5
+lsupply vdd_pkg vdd 0.5n
+* decoupling of the shared rail on the chip, with its series resistance
+cdecap vdd vdd_esr 200p
+resr vdd_esr 0 1
+
+.option reltol=1e-4
+* KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
+* devices) make this deck about four times faster.
+.options klu xtrtol=7
+.control
+set num_threads=1
+.include $ROOT/build/cases/ripple.run0.control.spice
+.endc
+.end
