@@ -25,10 +25,10 @@ First review
        one edge. XFER ahead of RSTS drains column charge into VREF (code 26
        for 28), and XFER ahead of TRKB ties bitlines to the SUM nodes.
      - serious
-     - TRK opens on the rising edge of cycle 2, TRKB and RSTS on its falling
-       edge, and XFER closes on cycle 3 behind a NOR interlock in shift_add
-       (XFER reaches the switches only while TRKB and RSTS are low). DONE
-       comes on cycle 9.
+     - RDEN falls on the rising edge of cycle 2 and TRK about a nanosecond
+       behind it, TRKB and RSTS open on its falling edge, and XFER closes on
+       cycle 3 behind a NOR interlock in shift_add (XFER reaches the
+       switches only while TRKB and RSTS are low). DONE comes on cycle 9.
      - latency bench at ss_cold at -20 C and 85 C (conversion_ns and its
        code); sar_ctrl's Icarus test checks the order of the outputs. A
        shift_add bench with skewed control edges is not built yet (pending).
@@ -138,9 +138,11 @@ Second review
        RBL3, with no pads, collapses and its plate parasitics carry a
        pattern-dependent charge (c3 = 8 reads -18 for -16).
      - serious
-     - RDEN is gated by TRK inside sar_ctrl, so the wordlines fall one gate
-       delay after the top plates open, and the bitlines stop moving before
-       TRKB opens half a cycle later.
+     - RDEN falls first on cycle 2's rising edge and TRK follows through two
+       delay cells inside sar_ctrl, so no bitline moves once its plates
+       float. We did not keep the suggested order (RDEN just after TRK): with
+       it, a whole-circuit run at tt showed the replica bitline falling
+       113 mV in the nanosecond its wordline took to fall.
      - set B of the mac patterns holds column 3 alone at half scale
        (MAC = -64) and at every other scale up to -128.
    * - 2
@@ -161,4 +163,6 @@ Second review
        still low on the START edge, so that write is performed and the
        conversion reads the new weight; a WE on cycle 9's rising edge sees
        BUSY high and is ignored.
-     - not covered by a bench yet (pending).
+     - the write_busy bench at tt, ss_cold and ff_hot (a write on the START
+       edge is performed, one while BUSY is high is ignored, one after BUSY
+       falls is performed).

@@ -1,4 +1,7 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
+// The d_cosim shim reports any step back in time larger than one Verilog tick,
+// and ngspice steps back a few tens of ps whenever it rejects a time point, so
+// the precision is 100 ps, ample for a 20 ns clock.
 `default_nettype none
 
 // Sequencer of the charge-sharing SAR. A START taken while idle runs one

@@ -14,3 +14,12 @@ Fix. mac and ripple are command benches. scripts/spice_runs.py writes one deck
 for each weight set and ripple level from the same bench deck, runs them as
 separate ngspice processes side by side (one thread each), and gathers their
 codes. The weights are still set by initial conditions.
+
+A second fault of the same view showed in the first runs with the rail
+decoupling: the Icarus shim printed "time reversal in Icarus Shim VPI" 3 to 29
+times a run, about 9 ps after each falling clock edge and up to 46 ps after
+cycle 2. ngspice steps back when it rejects a time point, after the Verilog
+side has already advanced, and the shim reports any step back longer than one
+Verilog tick (1 ps). signoff voids a run that prints an error. sar_ctrl's
+timescale is now 1ns / 100ps, a tick well above those steps and far below
+anything the 20 ns clock resolves.
