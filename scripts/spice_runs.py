@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Run one deck as several ngspice processes side by side, one for each line of a runs file.
+"""Run one deck as several ngspice processes, one for each line of a runs file.
 
 sar_ctrl's d_cosim view can run only one transient in an ngspice process, so
 a bench that needs several transients (two weight sets, three ripple levels)
-runs each in a process of its own. Started by signoff as a command bench, it
+runs each in a process of its own. They run one at a time unless --jobs says
+otherwise, because each process of the whole circuit holds about 1.9 GB and
+signoff already runs several benches at once. Started by signoff as a command
+bench, it
 reads the corner's models from $SIGNOFF_HEADER and the cells from
 $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, gathers every run's codes.txt and
 figures.txt there, prints the figures, and exits non-zero when any run fails.
@@ -97,7 +100,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--deck", required=True, help="deck whose .control block includes a *.control.spice file")
     parser.add_argument("--runs", required=True, help="runs file; run NAME uses CASES.NAME.control.spice beside it")
-    parser.add_argument("--minutes", type=float, default=60)
+    parser.add_argument("--minutes", type=float, default=60, help="limit of one run")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once")
     args = parser.parse_args()
 
     try:
@@ -117,7 +121,7 @@ def main():
                 raise RunError(f"{control}: no such file")
             write_deck(ROOT / args.deck, control, settings, folder / name, header, netlist)
             jobs.append(folder / name)
-        with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
             finished = list(pool.map(lambda place: run(place, args.minutes), jobs))
     except (RunError, OSError, subprocess.TimeoutExpired) as error:
         print(f"spice_runs: {error}", file=sys.stderr)

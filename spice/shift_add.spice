@@ -58,6 +58,15 @@ xdum1 RBL1 RBL1 TRKB TRKB_N VDD VSS tgate m=24
 xdum2 RBL2 RBL2 TRKB TRKB_N VDD VSS tgate m=16
 xdumr RBLR RBLR TRKB TRKB_N VDD VSS tgate m=1
 
+* A column or DAC unit's bottom plate carries two open transfer switches as
+* well, so every pad unit gets a standard switch unit with both sides on its
+* bitline. Without it RBL0 was about 33 fF light and its columns read 4 %
+* strong against the replica.
+xdumx0 RBL0 RBL0 VSS VDD VDD VSS sum_switch m=28
+xdumx1 RBL1 RBL1 VSS VDD VDD VSS sum_switch m=24
+xdumx2 RBL2 RBL2 VSS VDD VDD VSS sum_switch m=16
+xdumxr RBLR RBLR VSS VDD VDD VSS sum_switch m=1
+
 * transfer, columns 0 to 2: top plate to SUMP
 xtp0 CT0 SUMP XFER_ON XFER_OFF VDD VSS sum_switch m=4
 xbn0 CB0 SUMN XFER_ON XFER_OFF VDD VSS sum_switch m=4

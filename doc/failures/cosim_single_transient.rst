@@ -12,8 +12,8 @@ in ngspice 45.
 
 Fix. mac and ripple are command benches. scripts/spice_runs.py writes one deck
 for each weight set and ripple level from the same bench deck, runs them as
-separate ngspice processes side by side (one thread each), and gathers their
-codes. The weights are still set by initial conditions.
+separate ngspice processes one after another (one thread each, about 1.9 GB
+each), and gathers their codes. The weights are still set by initial conditions.
 
 A second fault of the same view showed in the first runs with the rail
 decoupling: the Icarus shim printed "time reversal in Icarus Shim VPI" 3 to 29
