@@ -11,6 +11,10 @@ lsupply vdd_pkg vdd 0.5n
 * decoupling of the shared rail on the chip, with its series resistance
 cdecap vdd vdd_esr 200p
 resr vdd_esr 0 1
+* The weights are set by initial conditions, so the run starts with the rail
+* already charged; from a discharged rail the stored cells fought their own
+* supply and the first step failed at ff_hot.
+.ic v(vdd)={vdd} v(vdd_pkg)={vdd}
 
 .option reltol=1e-4
 * KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE

@@ -100,6 +100,10 @@ proc wire_bits {name} {
     if {![info exists width($name)]} { fail "undeclared net $name" }
     if {$width($name) eq ""} { return [list $name] }
     lassign $width($name) msb lsb
+    return [range_bits $name $msb $lsb]
+}
+
+proc range_bits {name msb lsb} {
     set bits {}
     set step [expr {$msb >= $lsb ? -1 : 1}]
     for {set i $msb} {1} {incr i $step} {
@@ -133,13 +137,7 @@ proc expression_bits {expression} {
         return $bits
     }
     if {[regexp {^([A-Za-z_][A-Za-z0-9_$]*) ?\[(\d+):(\d+)\]$} $expression -> name msb lsb]} {
-        set bits {}
-        set step [expr {$msb >= $lsb ? -1 : 1}]
-        for {set i $msb} {1} {incr i $step} {
-            lappend bits [bit_name $name $i]
-            if {$i == $lsb} break
-        }
-        return $bits
+        return [range_bits $name $msb $lsb]
     }
     if {[regexp {^([A-Za-z_][A-Za-z0-9_$]*) ?\[(\d+)\]$} $expression -> name index]} {
         return [list [bit_name $name $index]]

@@ -14,7 +14,39 @@ A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. Th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). No block is drawn yet, so none comes from an extracted layout. Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone on 2026-12-19 (23:34 to 01:08, 93 minutes on 8 cores). mac and ripple failed at ff_hot in that run (the run started with the rail discharged, see doc/failures/ff_hot_start.rst); their ff_hot figures come from `signoff sim signoff/silver_tally.toml mac|ripple --corner ff_hot` runs after the fix, on the same day.
+
+| Row of the specification | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| write_hold: pattern and complement written at 1.7 V and held | 0 bits | 0 | all five at 1.7 V | met |
+| main_typical: whole circuit from power-up, writes, four conversions | 1 LSB | 1 | tt | met |
+| main_corners: the same at every corner | 1 LSB | 2 at fs_hot, 1 elsewhere | all five | missed, pending |
+| mac_patterns: sixteen patterns | 1 LSB | 1 | tt, ss_cold, ff_hot | met |
+| conversion_time: START edge to DONE, sar_ctrl as transistors | 200 ns | 180.45 | ss_cold at -20 and 85 C | met |
+| comparator_offset: sigma of 40 mismatch samples | 3 mV | 1.49 | tt | met on the schematic |
+| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 | tt, ss_cold, ff_hot | met |
+| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 1 (ss_cold), 0 (tt, ff_hot) | tt, ss_cold, ff_hot | met |
+| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 28.0 | tt | missed, pending |
+| lsb_at_comparator: last DAC step on all-rows-on patterns | at least 6 mV | 6.39 (ss_cold), 8.02 (tt), 9.96 (ff_hot) | tt, ss_cold, ff_hot | met |
+| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 645 | ss_cold | met |
+| model_agreement, model_inl (stretch) | 1 LSB, 0.5 LSB | not built | | pending |
+| logic_bench, flow_routing, flow_setup, flow_hold | | not built | | pending |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | met |
+
+Rows of our own, from the same runs:
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| read_stack_saturation_ff_hot | at least 0 mV | 249 | ff_hot | met |
+| column_gain: drop per on cell of a column against the replica | 1.25 % | 2.15 (ss_cold), 0.46 (tt), 0.50 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
+| latency_code: code of the timed conversion | 1 LSB | 1 | ss_cold at -20 and 85 C | met |
+| vrwl_droop: V_RWL below its settled value in the second of two windows | 10 mV | 1.32 | ss_cold, tt, ff_hot | met |
+| vrwl_droop_pattern: droop with all rows against one row active | 2 mV | 2.82 (ff_hot) | ss_cold, tt, ff_hot | missed, pending |
+| write_with_busy: write on the START edge taken, during BUSY ignored | 0 | 0 | tt, ss_cold, ff_hot | met |
+| sar_ctrl_order, sar_ctrl_code: handover order and code assembly | 1 | 1 | tt | met |
+| tgate_tracking: bottom plate of 20 units, 5 ns after a 0.1 V step | 2 mV | 0.015 | ss_cold | met |
+
+What is not met or not built yet stands in signoff/pending, each row with its reason.
 
 ## Sign-off
 
