@@ -31,15 +31,36 @@ clean:
 
 # bench stimulus from the pattern files
 CASES := build/cases/main.spice build/cases/mac.spice build/cases/ripple.spice \
-	build/cases/energy.spice build/cases/latency.spice
+	build/cases/energy.spice build/cases/latency.spice build/cases/mismatch.spice
 netlists: $(CASES)
 build/cases/main.spice: tests/cases/main_patterns.txt scripts/stimulus.py scripts/conversions.py
-	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --write --late-act 1=0000000000000001
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --write --residue --late-act 1=0000000000000001
 build/cases/mac.spice: tests/cases/mac_patterns.txt scripts/stimulus.py scripts/conversions.py
-	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --lsb --gain --stack
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --lsb --residue --gain --stack
 build/cases/ripple.spice: tests/cases/ripple_patterns.txt scripts/stimulus.py scripts/conversions.py
 	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --ripple
+build/cases/mismatch.spice: tests/cases/mismatch_patterns.txt scripts/stimulus.py scripts/conversions.py
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)
 build/cases/energy.spice: tests/cases/energy_patterns.txt scripts/stimulus.py scripts/conversions.py
 	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)
 build/cases/latency.spice: tests/cases/latency_patterns.txt scripts/stimulus.py scripts/conversions.py
 	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)
+
+# Whole conversions with mismatch at tt, ten seeds, written to doc/ (about
+# 100 CPU-minutes, so not part of CI)
+MISMATCH_RUN := signoff sim signoff/silver_tally.toml mismatch --corner tt --samples 10
+.PHONY: mismatch
+mismatch: build/cases/mismatch.spice
+	$(MISMATCH_RUN) | tee build/mismatch.log
+	$(PYTHON) scripts/mismatch_record.py --patterns tests/cases/mismatch_patterns.txt \
+	  --runs build/signoff/silver_tally.sim.mismatch/spec/mismatch --samples 10 \
+	  --command '$(MISMATCH_RUN)' --out doc/mismatch.rst
+
+# Crossed corners: the short block benches once at the crossings of the
+# specification's ranges (not part of CI; the record is doc/crossed_corners.rst)
+CROSSED := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_cold_lowcap,ff_hot_highcap
+CROSSED_BENCHES := write_busy read_port tgate_track shift_add_residue rwl_droop sar_ctrl_check
+.PHONY: crossed
+crossed: all
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 | tee build/crossed.log
+	signoff sim signoff/crossed/comparator.toml decision --corner $(CROSSED) -j 2 | tee -a build/crossed.log

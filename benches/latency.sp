@@ -11,14 +11,16 @@ lsupply vdd_pkg vdd 0.5n
 cdecap vdd vdd_esr 200p
 resr vdd_esr 0 1
 
-.option reltol=1e-4
+.option reltol=1e-3
+* The figure is a clock-edge count, so the whole-circuit decks' tolerance serves.
 * KLU makes this deck about twice as fast.
 .options klu
 .csparam supply={vdd}
 .csparam reference={vref}
 .control
 set num_threads=1
-.include $ROOT/build/cases/latency.run0.control.spice
+save v(clk) v(done)
+.include $ROOT/build/cases/latency.control.spice
 * START is taken on the fourth rising edge
 let half = supply / 2
 meas tran start_edge when v(clk)=$&half rise=4

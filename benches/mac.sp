@@ -16,12 +16,15 @@ resr vdd_esr 0 1
 * supply and the first step failed at ff_hot.
 .ic v(vdd)={vdd} v(vdd_pkg)={vdd}
 
-.option reltol=1e-4
+.option reltol=1e-3
+* reltol 1e-3 against 1e-4 on a two-conversion deck of the mac bench at tt:
+* SUM residue 0.016 against 0.008 MAC units, last DAC step 8.50 against
+* 8.47 mV, at 163 against 305 s of CPU (doc/cpu_time.rst).
 * KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
 * devices) make this deck about four times faster.
 .options klu xtrtol=7
 .control
 set num_threads=1
-.include $ROOT/build/cases/mac.run0.control.spice
+.include $ROOT/build/cases/mac.control.spice
 .endc
 .end

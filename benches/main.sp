@@ -12,12 +12,15 @@ lsupply vdd_pkg vdd 0.5n
 cdecap vdd vdd_esr 200p
 resr vdd_esr 0 1
 
-.option reltol=1e-4
+.option reltol=1e-3
+* reltol 1e-3 against 1e-4 on a two-conversion deck of the mac bench at tt:
+* SUM residue 0.016 against 0.008 MAC units, last DAC step 8.50 against
+* 8.47 mV, at 163 against 305 s of CPU (doc/cpu_time.rst).
 * KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
 * devices) make this deck about four times faster.
 .options klu xtrtol=7
 .control
 set num_threads=1
-.include $ROOT/build/cases/main.run0.control.spice
+.include $ROOT/build/cases/main.control.spice
 .endc
 .end

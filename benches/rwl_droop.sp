@@ -96,7 +96,7 @@ ract15 act_src act15 200
 .include $ROOT/spice/cim_array.spice
 .include $ROOT/spice/read_frontend.spice
 
-xarray vdd vss clk we busy waddr0 waddr1 waddr2 waddr3 wdata0 wdata1 wdata2 wdata3
+xarray vdd vdd vss clk we busy waddr0 waddr1 waddr2 waddr3 wdata0 wdata1 wdata2 wdata3
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr rbl0 rbl1 rbl2 rbl3 rblr cim_array
 xfront vdd vss vref ibias pre_n rden busy act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlr rbl0 rbl1 rbl2 rbl3 rblr read_frontend

@@ -31,7 +31,7 @@ rdata2 data_drive wdata2 500
 rdata3 data_drive wdata3 500
 
 * read side idle: wordlines low, bitlines held at VREF as the precharge would
-xarray vdd 0 clk we busy waddr0 waddr1 waddr2 waddr3 wdata0 wdata1 wdata2 wdata3
+xarray vdd vdd 0 clk we busy waddr0 waddr1 waddr2 waddr3 wdata0 wdata1 wdata2 wdata3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rbl0 rbl1 rbl2 rbl3 rblr cim_array
 vref vref 0 {vref}
 rrbl0 vref rbl0 1k

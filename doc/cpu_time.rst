@@ -1,55 +1,121 @@
 CPU time of the benches
 =======================
 
-The plan budgeted one minute of CPU for a conversion of the whole circuit and
-233 core-minutes for a CI run. These are the times measured on the first
-whole-circuit decks, one ngspice thread each, on this machine (8 cores).
+Every whole-circuit deck runs one ngspice process for each corner, saves
+only the vectors its measures read, and runs at reltol 1e-3. signoff runs at
+most eight ngspice processes at once on an 8-core machine, one thread each.
 
-One conversion
---------------
+Where the time goes
+-------------------
+
+A whole-circuit process holds about 2,300 kit transistors and 10,000
+equations. About three quarters of its CPU goes to evaluating the devices.
+Saving only the measured nodes cut nothing from the peak memory: the
+1.65 GB of a d_cosim deck is held before the transient starts, because the
+kit's transistor models sit inside a subcircuit per device with
+instance-dependent parameters, so every instance carries its own copy of the
+model bins (about 0.55 MB an instance in a deck of tgates alone, run by hand
+on 2026-12-20). The decks with sar_ctrl as transistors hold 2.2 to 2.5 GB.
+
+reltol was chosen on a two-conversion deck of the mac bench at tt (MAC = 0
+and one pattern of set A), run with `signoff sim` on 2026-12-20:
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
+   * - Setting
+     - CPU
+     - SUM residue at MAC = 0
+     - last DAC step
+     - codes
+   * - reltol 1e-4
+     - 305 s
+     - 0.008 MAC units
+     - 8.467 mV
+     - 0 and -2
+   * - reltol 1e-3
+     - 163 s
+     - 0.016 MAC units
+     - 8.500 mV
+     - -1 and -2
+   * - reltol 1e-3, vntol 1e-5, abstol 1e-11
+     - 190 s
+     - 0.006 MAC units
+     - (another read front end)
+     -
+   * - reltol 1e-3, method gear
+     - 204 s
+     -
+     -
+     -
+   * - reltol 1e-3, trtol 14
+     - 178 s
+     -
+     -
+     -
+   * - reltol 1e-3, TMAX 2 ns
+     - 173 s
+     - 0.014 MAC units
+     - 8.481 mV
+     -
+
+The MAC = 0 conversion sits exactly on a decision threshold, so -1 and 0 are
+both correct codes there. The last three settings were run while other
+simulations shared the machine, so their CPU is only a rough guide, and none
+was kept.
+
+One process a bench and corner
+------------------------------
+
+Single runs with `signoff sim` on 2026-12-20, each on a machine shared with
+two to five other ngspice processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
      - Simulated
      - CPU
+     - Peak memory
      - Run
-   * - one conversion, sar_ctrl through d_cosim, Sparse solver, trtol cut to 1
-     - 275 ns
-     - 16 min
-     - first one-conversion deck at tt
-   * - the same with KLU and xtrtol=7, clocked bench loads removed
-     - 275 ns
-     - 6.7 min
-     - second one-conversion deck at tt
-   * - the same with rail decoupling and the array's write registers clock-gated
-     - 275 ns
-     - 3.1 min
-     - all-rows-on probe of the mac deck at tt
-   * - latency, sar_ctrl as transistors (128 kit cells)
-     - 275 ns
-     - 12.3 min
-     - latency bench at ss_cold, before the rail decoupling
-
-A conversion of the d_cosim decks costs about 40 s of CPU on top of about
-75 s for the first 70 ns (start-up and the kit's models), so a run of eight
-conversions takes about 15 minutes. The whole circuit has about 10,200
-equations, most of them in kit standard cells, and ngspice spends 120 to 250
-time points on each clock edge. doc/failures/simulation_time.rst tells how the
-first 16 minutes came down.
+   * - mac (16 conversions, a 16-row write between the sets)
+     - 3.6 us
+     - 23.0 min
+     - 1.68 GB
+     - ff_hot, reltol 1e-3
+   * - ripple (24 conversions, a 16-row write)
+     - 5.2 us
+     - 31.5 min
+     - 1.68 GB
+     - tt, reltol 1e-3
+   * - main (power-up, 16-row write, 4 conversions)
+     - 1.26 us
+     - 14.8 min
+     - 1.66 GB
+     - fs_hot, reltol 1e-4
+   * - write_hold
+     - 1.29 us
+     - 8.2 min
+     - 1.34 GB
+     - ss_cold
+   * - offset, one sample (bisection, twelve decisions)
+     - 12 x 20 ns
+     - 5 s
+     - 0.08 GB
+     - tt
+   * - offset, one sample (the former 121-step staircase)
+     - 2.42 us
+     - 34 s
+     - 0.08 GB
+     - tt
+   * - shift_add_residue (schematic)
+     - 0.46 us
+     - 10 s
+     - 0.23 GB
+     - tt
 
 CI
 --
 
-One run of `bash .ci/run` in a fresh clone with an empty HOME, on 2026-12-19,
-took 93 minutes of wall time (23:34 to 01:08), against the 30 minutes the
-specification aims at and the 120 that CI allows. Building and the tests took
-under two minutes. The signoff run's spec check took 5,568 s. Its longest
-chain was ripple, whose six ngspice processes at a corner then ran one after
-another at about 10 minutes each; mac took two runs of about 17 minutes, main
-15 minutes a corner, latency and energy with sar_ctrl as transistors about
-12 minutes a run. ripple now runs two processes at a time, which should take
-its chain to about 30 minutes; that has not been timed in a full run yet.
-At the end of that run only four cores were busy, so the run is bound by
-ripple's chain rather than by CPU.
+The figures of the last fresh-clone CI run stand here once that run has been
+made (see signoff/pending, row ci_time).

@@ -22,15 +22,23 @@ where c_j counts those rows. A replica column with all sixteen cells on falls by
 
 Each bitline carries 32 capacitor units of cap_mim_m3_1. Columns 0 to 3 track
 their bitlines on 4, 8, 16 and 32 units (C, 2C, 4C, 8C) with the top plates on
-VREF. After the window the columns are joined across the SUM nodes: columns 0
-to 2 with their top plate on SUMP, the sign column the other way round, so the
-differential charge is proportional to c0 + 2 c1 + 4 c2 - 8 c3 without a
-subtraction circuit. The DAC capacitors (16, 8, 4, 2 and 1 units) tracked the
-replica bitline, so each carries 64, 32, 16, 8 or 4 MAC units of the same k. A
-StrongARM comparator takes the sign, and each DAC capacitor is then joined in the
-orientation that moves the residue toward zero. The code is a ratio of two
-bitline swings, so IBIAS, V_RWL, the window length and the bitline capacitance
-drop out as long as they are the same on the five bitlines.
+VREF, and the rest of each bitline's 32 units are pads whose top plates are
+switched the same way. After the window the top plates open first, then the
+bottom plates, and every bitline returns to VREF. The columns are then joined
+across the SUM nodes: columns 0 to 2 with their top plate on SUMP, the sign
+column the other way round, so the differential charge is proportional to
+c0 + 2 c1 + 4 c2 - 8 c3 without a subtraction circuit. The DAC capacitors (16,
+8, 4, 2 and 1 units) tracked the replica bitline, so each carries 64, 32, 16, 8
+or 4 MAC units of the same k. A StrongARM comparator takes the sign, and each
+DAC capacitor is then joined in the orientation that moves the residue toward
+zero. The code is a ratio of two bitline swings, so IBIAS, V_RWL, the window
+length and the bitline capacitance drop out as long as they are the same on
+the five bitlines.
+
+Every capacitor and every switch that touches a plate sits in one drawn core,
+shift_add, which also holds the DAC's track and orientation switches, so the
+five bitlines match after extraction. The comparator is drawn too. The
+remaining blocks are simulated from their schematics.
 
 The wordline voltage V_RWL comes from a source follower biased by a replica of
 the read port, fed by IBIAS. Its follower runs at sixteen times IBIAS from START
@@ -100,7 +108,7 @@ Sequence
      -
    * - 2
      - wordlines fall (window closes), top plates open about 1 ns later
-     - bottom plates and SUM reset open
+     - bottom plates and SUM reset open, bitlines return to VREF
    * - 3
      - columns joined across SUMP and SUMN
      - sign decision d0

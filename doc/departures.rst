@@ -1,30 +1,24 @@
 Departures from the architecture
 ================================
 
-Each of these was made while building the first whole-circuit cut. Each
-stands in signoff/pending until the architecture is reviewed again.
+The window order, the follower bias of V_RWL, the pattern sets' ends and the
+spread of k are now part of the architecture as built. The departures below
+came later, and each stands in signoff/pending until the architecture is
+reviewed again.
 
-Pattern sets. The sixteen converter patterns were to reach both MAC = -128 and
-MAC = 112 with two weight sets, set A holding every weight from -8 to 7 once.
-Set A reaches only -36 to 28, and the two extremes need every row at -8 and
-every row at 7, so a single set B can reach one of them. Set B holds -8 in
-every row, which takes the sign column and the replica to full scale together
-and gives column 3 alone at half scale (MAC = -64). MAC = 112 is reached by
-the main bench, which writes 7 into every row.
+One drawn core. The DAC's track and orientation switches moved from a block
+of their own (cdac) into shift_add, which already held the DAC capacitors.
+Every switch that touches a plate is then drawn with the array, and one TRK
+and one TRKB driver (inv_8) serve every plate, so the columns and the DAC see
+the same switch edges. The DAC remains a separate group of capacitors and
+switches inside the core. A second reason is the sign-off's netlist: with
+both blocks listed as cells, it wrote the shared switch subcircuits twice and
+ngspice rejected the deck (see signoff/pending, row cells_shared).
 
-Order at the end of the window. RDEN falls on cycle 2's rising edge and TRK
-follows about a nanosecond later, the reverse of the plan's order (see
-doc/failures/window_end.rst).
+Pad top plates. A pad's top plate goes to VREF through a TRK switch instead
+of sitting on VREF, so every bitline holds the same capacitance once TRK has
+opened (see doc/failures/transfer_offset.rst).
 
-V_RWL bias. V_RWL comes from a source follower from VDD biased by a replica of
-the read port, boosted to sixteen times IBIAS from START until the window
-closes, instead of a diode-connected copy at eight times IBIAS, which could
-not refill the 1 pC that the wordlines draw in each conversion.
-
-Switches. Only the bottom-plate track switches use low-threshold devices. The
-top-plate track, transfer, orientation and SUM reset switches use
-standard-threshold devices (see doc/failures/dac_leakage.rst).
-
-Benches. mac and ripple are command benches that run one ngspice process for
-each weight set and ripple level, because the d_cosim view of sar_ctrl runs
-only one transient in a process (see doc/failures/cosim_single_transient.rst).
+Benches. mac and ripple are plain decks again, one ngspice process for each
+corner. The second weight set is written through the write path inside the
+same transient, and the ripple level steps between conversions.

@@ -166,3 +166,62 @@ Second review
      - the write_busy bench at tt, ss_cold and ff_hot (a write on the START
        edge is performed, one while BUSY is high is ignored, one after BUSY
        falls is performed).
+
+Review of the first whole-circuit cut
+-------------------------------------
+
+The first cut and its first fresh-clone CI run were read against the
+specification once more. The case numbers follow on from the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - fs_hot: main reads MAC = 0 as 1 and MAC = 112 as 30. When TRKB opens,
+       CB3 keeps about half of its switches' charge, because RBL3 has no
+       pads to take it, and that charge lands on SUMP at transfer.
+     - serious
+     - Pad top plates switched by TRK, so every bitline keeps the same
+       capacitance after TRK, and the bottom-plate PMOS at the lvt minimum
+       (doc/failures/transfer_offset.rst).
+     - sum_residue (mac, three corners) and sum_residue_main (main, five
+       corners), each at most 1 MAC unit; transfer_residue_block and the
+       two transfer_dac_balance rows of the shift_add_residue bench at five
+       corners; main_corners.
+   * - 13
+     - ss_cold, set A with every row on: column_gain read 2.15 %, taken
+       0.5 ns before the window's end, unsigned, and missing the replica's
+       tail.
+     - moderate
+     - column_gain is now read on the capacitors once TRK has opened
+       (cycle 2.5), signed, against b4 from the replica, with the bound on
+       both sides; the bottom-plate PMOS is smaller (case 12).
+     - column_gain at tt, ss_cold and ff_hot.
+   * - 14
+     - tt, worst pattern: 28.0 pJ against 20 pJ.
+     - serious
+     - The energy bench feeds every block from its own supply and prints
+       each block's figure beside the total (doc/energy.rst).
+     - energy at tt with the per-block figures.
+   * - 15
+     - ss_cold, every row off: V_RWL droops most there and lsb_mv was only
+       taken on all-rows-on patterns.
+     - moderate
+     - lsb_mv is taken on the all-rows-off patterns too.
+     - lsb_at_comparator at tt, ss_cold and ff_hot.
+   * - 16
+     - Every CI run: decks saved every node, eleven processes ran at once
+       and the run took 78 minutes.
+     - serious
+     - Save lists in every deck, one process for each bench and corner,
+       reltol 1e-3 on the whole-circuit decks after a comparison with
+       1e-4. Each whole-circuit process still holds 1.6 to 2.5 GB, because
+       the kit's device models are copied for every instance when the
+       netlist is read (doc/cpu_time.rst).
+     - doc/cpu_time.rst, from a fresh-clone run.

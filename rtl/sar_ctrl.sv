@@ -9,7 +9,10 @@
 // comparator decisions, of which the first five steer the DAC capacitors b4 to
 // b0 and all six form CODE. A switch that must open first changes on the
 // rising edge and the one that follows it on the falling edge, so every
-// handover has half a cycle of margin.
+// handover has half a cycle of margin. We count the cycles with a 5-bit
+// Johnson counter behind one clock gate, and every rising-edge control is a
+// single gate of two counter bits, so it cannot glitch. The decision and code
+// flops are clocked once a conversion, by counter edges.
 module sar_ctrl (
     input  wire       CLK,
     input  wire       RST_N,
@@ -29,124 +32,122 @@ module sar_ctrl (
     output wire       BUSY
 );
 
-  // Rising-edge state
-  logic [3:0] step;
-  logic       busy_rise;
-  logic       hold_rise;
-  logic       precharge_n;
-  logic       transfer;
-  logic       fire;
-  logic       done;
-  logic [4:0] enable;
+  // Cycle counter, 00001 after the START edge, 11111 after cycle 4's rising
+  // edge, back to 00000 on cycle 9's
+  logic [4:0] count;
+
+  // Falling-edge followers
+  logic       busy_fall;
+  logic       hold_fall;
+
+  logic       converted;
   logic [4:0] decision;
   logic [5:0] code;
 
-  // Falling-edge state
-  logic       busy_fall;
-  logic       hold_fall;
-  logic       read_enable;
+  // Decoded controls, each the output of one gate
+  wire       busy_rise;
+  wire       precharge_n;
+  wire       hold_rise;
+  wire       transfer;
+  wire       done;
+  wire       read_window;
+  wire [4:0] enable;
 
   wire idle  = ~(busy_rise | busy_fall);
   wire taken = START & idle;
 
-  // Sequence counter and switch controls
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      step        <= 4'd0;
-      busy_rise   <= 1'b0;
-      hold_rise   <= 1'b0;
-      precharge_n <= 1'b1;
-      transfer    <= 1'b0;
-      fire        <= 1'b0;
-      done        <= 1'b0;
-    end else if (taken) begin
-      step        <= 4'd0;
-      busy_rise   <= 1'b1;
-      precharge_n <= 1'b0;
-      done        <= 1'b0;
-    end else if (busy_rise) begin
-      step <= step + 4'd1;
-      case (step)
-        4'd0: precharge_n <= 1'b1;
-        4'd1: hold_rise <= 1'b1;
-        4'd2: begin
-          transfer <= 1'b1;
-          fire     <= 1'b1;
-        end
-        4'd8: begin
-          busy_rise <= 1'b0;
-          hold_rise <= 1'b0;
-          transfer  <= 1'b0;
-          fire      <= 1'b0;
-          done      <= 1'b1;
-        end
-        default: ;
-      endcase
-    end
+  // The gate stays open while hold_fall is set, so after RST_N the next
+  // falling edge still reaches hold_fall.
+  wire count_gate = taken | busy_rise | hold_fall;
+  wire count_clk;
+
+`ifdef SYNTHESIS
+  (* keep *) sky130_fd_sc_hd__dlclkp_1 count_icg (.CLK(CLK), .GATE(count_gate), .GCLK(count_clk));
+`else
+  logic count_enabled;
+  always_latch if (!CLK) count_enabled = count_gate;
+  assign count_clk = CLK & count_enabled;
+`endif
+
+  always_ff @(posedge count_clk or negedge RST_N) begin
+    if (!RST_N) count <= 5'b0;
+    else if (taken) count <= 5'b00001;
+    else if (busy_rise) count <= {count[3:0], ~count[4]};
   end
 
-  // Half-cycle followers
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
-      busy_fall   <= 1'b0;
-      read_enable <= 1'b0;
-    end else begin
-      busy_fall <= busy_rise;
-      if (busy_rise && step == 4'd0) read_enable <= 1'b1;
-      else if (hold_rise) read_enable <= 1'b0;
-    end
+  // Half-cycle followers on the falling edge of the gated clock
+  always_ff @(negedge count_clk or negedge RST_N) begin
+    if (!RST_N) busy_fall <= 1'b0;
+    else busy_fall <= busy_rise;
   end
 
   // hold_fall has no reset: after RST_N clears hold_rise, the first falling
   // edge closes TRK, TRKB and RSTS, half a cycle after the transfer and DAC
   // switches opened.
-  always_ff @(negedge CLK) hold_fall <= hold_rise;
+  always_ff @(negedge count_clk) hold_fall <= hold_rise;
 
-  // Gated clocks for the decision and code registers
-  wire decision_gate = busy_rise & (step >= 4'd3) & (step <= 4'd8);
-  wire code_gate     = busy_rise & (step == 4'd8);
-  wire decision_clk;
-  wire code_clk;
-
-`ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 decision_icg (.CLK(CLK), .GATE(decision_gate), .GCLK(decision_clk));
-  sky130_fd_sc_hd__dlclkp_1 code_icg (.CLK(CLK), .GATE(code_gate), .GCLK(code_clk));
-`else
-  logic decision_gate_latch;
-  logic code_gate_latch;
-  always_latch begin
-    if (!CLK) begin
-      decision_gate_latch = decision_gate;
-      code_gate_latch     = code_gate;
-    end
+  // DONE waits for the first conversion after a reset
+  always_ff @(posedge count[4] or negedge RST_N) begin
+    if (!RST_N) converted <= 1'b0;
+    else converted <= 1'b1;
   end
-  assign decision_clk = CLK & decision_gate_latch;
-  assign code_clk     = CLK & code_gate_latch;
+
+  // Counter decode
+  //   busy_rise    cycles 0 to 8     count[0] | count[4]
+  //   precharge_n  low in cycle 0    count[1] | ~count[0]
+  //   hold_rise    cycles 2 to 8     count[2] | count[4]
+  //   transfer     cycles 3 to 8     count[3] | count[4]
+  //   enable[4]    cycles 4 to 8     count[4]
+  //   enable[b]    cycles 8 - b to 8 count[4] & ~count[3 - b]
+  //   read_window  cycle 0 falling edge to cycle 5 rising edge
+`ifdef SYNTHESIS
+  (* keep *) sky130_fd_sc_hd__or2_1 busy_or (.A(count[0]), .B(count[4]), .X(busy_rise));
+  (* keep *) sky130_fd_sc_hd__or2b_1 precharge_or (.A(count[1]), .B_N(count[0]), .X(precharge_n));
+  (* keep *) sky130_fd_sc_hd__or2_1 hold_or (.A(count[2]), .B(count[4]), .X(hold_rise));
+  (* keep *) sky130_fd_sc_hd__or2_1 transfer_or (.A(count[3]), .B(count[4]), .X(transfer));
+  (* keep *) sky130_fd_sc_hd__and2b_1 done_and (.A_N(busy_rise), .B(converted), .X(done));
+  (* keep *) sky130_fd_sc_hd__and2_1 read_and (.A(busy_fall), .B(count[0]), .X(read_window));
+  assign enable[4] = count[4];
+  for (genvar b = 0; b < 4; b++) begin : g_enable
+    (* keep *) sky130_fd_sc_hd__and2b_1 enable_and (.A_N(count[3-b]), .B(count[4]), .X(enable[b]));
+  end
+`else
+  assign busy_rise   = count[0] | count[4];
+  assign precharge_n = count[1] | ~count[0];
+  assign hold_rise   = count[2] | count[4];
+  assign transfer    = count[3] | count[4];
+  assign done        = converted & ~busy_rise;
+  assign read_window = busy_fall & count[0];
+  for (genvar b = 0; b < 4; b++) begin : g_enable
+    assign enable[b] = count[4] & ~count[3-b];
+  end
+  assign enable[4] = count[4];
 `endif
 
-  // Decisions d0 to d4, one flop each, and the DAC enables on the same clock
-  always_ff @(posedge decision_clk or negedge RST_N) begin
-    if (!RST_N) begin
-      decision <= 5'b0;
-      enable   <= 5'b0;
-    end else if (step == 4'd8) begin
-      enable <= 5'b0;
-    end else begin
-      decision[step - 4'd3] <= CMPP;
-      enable[4'd7 - step]   <= 1'b1;
+  // Decisions d0 to d4
+  // Decision i is taken on the rising edge of enable[4 - i], just after cycle
+  // 4 + i's rising edge. The comparator's output latch holds the decision of
+  // the falling edge before until the next falling edge, so CMPP is settled
+  // there.
+  for (genvar i = 0; i < 5; i++) begin : g_decision
+    always_ff @(posedge enable[4-i] or negedge RST_N) begin
+      if (!RST_N) decision[i] <= 1'b0;
+      else decision[i] <= CMPP;
     end
   end
 
-  // Code register, d5 taken straight from the comparator
-  always_ff @(posedge code_clk or negedge RST_N) begin
+  // Code register, taken as the counter leaves cycle 8, d5 straight from the
+  // comparator
+  always_ff @(negedge count[4] or negedge RST_N) begin
     if (!RST_N) code <= 6'b0;
     else code <= {~decision[0], decision[1], decision[2], decision[3], decision[4], CMPP};
   end
 
-  // DAC capacitor b takes the decision held in decision[4 - b]. Its enable rises
-  // on the same gated edge as that flop loads, so we delay the enable by more
-  // than a clock-to-output time. The AND gates then see the settled decision
-  // first, and DP and DN never close the wrong way round.
+  // DAC capacitor b takes the decision held in decision[4 - b], which loads on
+  // the rising edge of its enable, so we delay the enable through two delay
+  // cells, well beyond a clock-to-output time (one cell alone is shorter than
+  // the flop at ss_cold). The AND gates then see the settled decision first,
+  // and DP and DN never close the wrong way round.
   logic [4:0] steer;
   logic [4:0] steer_enable;
   always_comb
@@ -154,15 +155,18 @@ module sar_ctrl (
 
 `ifdef SYNTHESIS
   for (genvar b = 0; b < 5; b++) begin : g_enable_delay
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(enable[b]), .X(steer_enable[b]));
+    wire enable_mid;
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_1 (.A(enable[b]), .X(enable_mid));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_2 (.A(enable_mid), .X(steer_enable[b]));
   end
 `else
   assign steer_enable = enable;
 `endif
 
-  // CLKC is the low phase of CLK while fire is set. fire changes only just
-  // after a rising edge, when CLK is already high, so CLKC cannot glitch.
-  wire comparator_clock = fire & ~CLK;
+  // CLKC is the low phase of CLK from cycle 3 to cycle 8. transfer changes
+  // only just after a rising edge, when CLK is already high, so CLKC cannot
+  // glitch.
+  wire comparator_clock = transfer & ~CLK;
 
   // Output drivers, buf_4 on the switch controls and buf_2 on CODE, DONE and
   // BUSY.
@@ -201,7 +205,7 @@ module sar_ctrl (
     end
   end
   wire read_delay_mid;
-  (* keep *) sky130_fd_sc_hd__and2_1 read_gate (.A(read_enable), .B(track), .X(read_gate_out));
+  (* keep *) sky130_fd_sc_hd__and2_1 read_gate (.A(read_window), .B(track), .X(read_gate_out));
   (* keep *) sky130_fd_sc_hd__buf_4 read_driver (.A(read_gate_out), .X(RDEN));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 read_delay_1 (.A(read_gate_out), .X(read_delay_mid));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 read_delay_2 (.A(read_delay_mid), .X(read_late));
@@ -209,7 +213,7 @@ module sar_ctrl (
   // The cosimulation keeps the netlist's order: RDEN first, TRK about a
   // nanosecond later
   assign drive_out = drive_in;
-  assign RDEN = read_enable & track;
+  assign RDEN = read_window & track;
   assign #1 read_late = RDEN;
 `endif
 

@@ -1,39 +1,42 @@
 * 16 x 4 weight array with its replica column and write path
 
-.subckt cim_array VDD VSS CLK WE BUSY WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3
+.subckt cim_array VDD VDDW VSS CLK WE BUSY WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLR RBL0 RBL1 RBL2 RBL3 RBLR
 
 * write control
-xclkinv CLK VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_2
-xweok BUSY WE VSS VSS VDD VDD we_ok sky130_fd_sc_hd__and2b_1
-xfwe CLK we_ok VSS VSS VDD VDD we_q sky130_fd_sc_hd__dfxtp_1
-* The address and data registers take a clock only in a write cycle, through
-* kit clock gates, so an idle array costs two flops' clock load.
-xgate_addr CLK we_ok VSS VSS VDD VDD clk_addr sky130_fd_sc_hd__dlclkp_1
-xgate_data clk_n we_q VSS VSS VDD VDD clk_data sky130_fd_sc_hd__dlclkp_1
-xfaddr0 clk_addr WADDR0 VSS VSS VDD VDD addr0 sky130_fd_sc_hd__dfxtp_1
-xfaddr1 clk_addr WADDR1 VSS VSS VDD VDD addr1 sky130_fd_sc_hd__dfxtp_1
-xfaddr2 clk_addr WADDR2 VSS VSS VDD VDD addr2 sky130_fd_sc_hd__dfxtp_1
-xfaddr3 clk_addr WADDR3 VSS VSS VDD VDD addr3 sky130_fd_sc_hd__dfxtp_1
-xfdata0 clk_data WDATA0 VSS VSS VDD VDD data0 sky130_fd_sc_hd__dfxtp_1
-xfdata1 clk_data WDATA1 VSS VSS VDD VDD data1 sky130_fd_sc_hd__dfxtp_1
-xfdata2 clk_data WDATA2 VSS VSS VDD VDD data2 sky130_fd_sc_hd__dfxtp_1
-xfdata3 clk_data WDATA3 VSS VSS VDD VDD data3 sky130_fd_sc_hd__dfxtp_1
-xfen clk_n we_q VSS VSS VDD VDD en_q sky130_fd_sc_hd__dfxtp_1
+* One kit clock gate passes CLK only from the rising edge of a write to the
+* rising edge after it, where we_q and en_q clear, so an idle array or one
+* under conversion costs the gate's own clock pin alone.
+xweok BUSY WE VSS VSS VDDW VDDW we_ok sky130_fd_sc_hd__and2b_1
+xwrite_gate we_ok we_q VSS VSS VDDW VDDW write_gate sky130_fd_sc_hd__or2_1
+xgate_write CLK write_gate VSS VSS VDDW VDDW clk_write sky130_fd_sc_hd__dlclkp_1
+xclkinv clk_write VSS VSS VDDW VDDW clk_n sky130_fd_sc_hd__inv_2
+xfwe clk_write we_ok VSS VSS VDDW VDDW we_q sky130_fd_sc_hd__dfxtp_1
+xgate_addr clk_write we_ok VSS VSS VDDW VDDW clk_addr sky130_fd_sc_hd__dlclkp_1
+xgate_data clk_n we_q VSS VSS VDDW VDDW clk_data sky130_fd_sc_hd__dlclkp_1
+xfaddr0 clk_addr WADDR0 VSS VSS VDDW VDDW addr0 sky130_fd_sc_hd__dfxtp_1
+xfaddr1 clk_addr WADDR1 VSS VSS VDDW VDDW addr1 sky130_fd_sc_hd__dfxtp_1
+xfaddr2 clk_addr WADDR2 VSS VSS VDDW VDDW addr2 sky130_fd_sc_hd__dfxtp_1
+xfaddr3 clk_addr WADDR3 VSS VSS VDDW VDDW addr3 sky130_fd_sc_hd__dfxtp_1
+xfdata0 clk_data WDATA0 VSS VSS VDDW VDDW data0 sky130_fd_sc_hd__dfxtp_1
+xfdata1 clk_data WDATA1 VSS VSS VDDW VDDW data1 sky130_fd_sc_hd__dfxtp_1
+xfdata2 clk_data WDATA2 VSS VSS VDDW VDDW data2 sky130_fd_sc_hd__dfxtp_1
+xfdata3 clk_data WDATA3 VSS VSS VDDW VDDW data3 sky130_fd_sc_hd__dfxtp_1
+xfen clk_n we_q VSS VSS VDDW VDDW en_q sky130_fd_sc_hd__dfxtp_1
 * wordline and drivers open in the low phase of CLK. The opening edge is delayed
 * until the data and enable flops have settled, the closing edge is not, so the
 * wordline is shut before the address flops move. we_q keeps a stale en_q from
 * opening a row in a cycle without a write.
-xclkdly clk_n VSS VSS VDD VDD clk_nd sky130_fd_sc_hd__dlygate4sd3_1
-xen we_q en_q clk_n clk_nd VSS VSS VDD VDD wen sky130_fd_sc_hd__and4_2
+xclkdly clk_n VSS VSS VDDW VDDW clk_nd sky130_fd_sc_hd__dlygate4sd3_1
+xen we_q en_q clk_n clk_nd VSS VSS VDDW VDDW wen sky130_fd_sc_hd__and4_2
 
 * write decoder and drivers
-xdec addr0 addr1 addr2 addr3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 VDD VSS wl_decoder
-xwd0 data0 wen wbl0 wblb0 VDD VSS write_driver
-xwd1 data1 wen wbl1 wblb1 VDD VSS write_driver
-xwd2 data2 wen wbl2 wblb2 VDD VSS write_driver
-xwd3 data3 wen wbl3 wblb3 VDD VSS write_driver
+xdec addr0 addr1 addr2 addr3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 VDDW VSS wl_decoder
+xwd0 data0 wen wbl0 wblb0 VDDW VSS write_driver
+xwd1 data1 wen wbl1 wblb1 VDDW VSS write_driver
+xwd2 data2 wen wbl2 wblb2 VDDW VSS write_driver
+xwd3 data3 wen wbl3 wblb3 VDDW VSS write_driver
 
 * data cells
 xbit0_0 wwl0 wbl0 wblb0 RWL0 RBL0 VDD VSS bitcell_8t

@@ -1,17 +1,47 @@
-* silver-tally shift-add capacitor block
+* silver-tally shift-add capacitor block with the DAC
 
 * Every capacitor of the five read bitlines sits here, built from one unit
-* (cap_mim_m3_1, 3 x 3 um, about 18 fF). Each switch is scaled with its
+* (cap_mim_m3_1, 3 x 3 um, about 18 fF), together with every switch that
+* touches a plate: the column block and the 5-bit DAC of the SAR are drawn
+* as one core, so the five bitlines match after extraction and one TRK and
+* one TRKB driver serve every plate. Each switch is scaled with its
 * capacitor (m = units), so plate parasitics stay a fixed fraction of every
 * capacitor and cancel in the ratio against the replica bitline. Dummy
 * switches load each bitline with the same 32 switch units as RBLR carries.
-.subckt shift_add VDD VSS VREF RBL0 RBL1 RBL2 RBL3 RBLR TRK TRKB XFER RSTS SUMP SUMN
-+ DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4
+.subckt shift_add VDD VSS VREF RBL0 RBL1 RBL2 RBL3 RBLR TRK TRKB XFER RSTS
++ DP0 DP1 DP2 DP3 DP4 DN0 DN1 DN2 DN3 DN4 SUMP SUMN
 
 * control polarity
-xtrk_inv TRK VSS VSS VDD VDD TRK_N sky130_fd_sc_hd__inv_2
-xtrkb_inv TRKB VSS VSS VDD VDD TRKB_N sky130_fd_sc_hd__inv_2
+* inv_8 on TRK and TRKB: each drives 160 switch units, and a slow edge left
+* more switch charge on the plates (doc/failures/transfer_offset.rst)
+xtrk_inv TRK VSS VSS VDD VDD TRK_N sky130_fd_sc_hd__inv_8
+xtrkb_inv TRKB VSS VSS VDD VDD TRKB_N sky130_fd_sc_hd__inv_8
 xrsts_inv RSTS VSS VSS VDD VDD RSTS_N sky130_fd_sc_hd__inv_2
+xdp4_inv DP4 VSS VSS VDD VDD DP4_N sky130_fd_sc_hd__inv_1
+xdp3_inv DP3 VSS VSS VDD VDD DP3_N sky130_fd_sc_hd__inv_1
+xdp2_inv DP2 VSS VSS VDD VDD DP2_N sky130_fd_sc_hd__inv_1
+xdp1_inv DP1 VSS VSS VDD VDD DP1_N sky130_fd_sc_hd__inv_1
+xdp0_inv DP0 VSS VSS VDD VDD DP0_N sky130_fd_sc_hd__inv_1
+xdn4_inv DN4 VSS VSS VDD VDD DN4_N sky130_fd_sc_hd__inv_1
+xdn3_inv DN3 VSS VSS VDD VDD DN3_N sky130_fd_sc_hd__inv_1
+xdn2_inv DN2 VSS VSS VDD VDD DN2_N sky130_fd_sc_hd__inv_1
+xdn1_inv DN1 VSS VSS VDD VDD DN1_N sky130_fd_sc_hd__inv_1
+xdn0_inv DN0 VSS VSS VDD VDD DN0_N sky130_fd_sc_hd__inv_1
+
+* bitline restore
+* Once the bottom plates are off their bitlines, every bitline goes back to
+* VREF, so an open bottom-plate switch holds only the few tens of mV between a
+* plate and VREF for the rest of the conversion. Left at their discharged
+* levels, the bitlines drew charge off the plates through the lvt switches at
+* 85 C. The delay cell keeps the restore off until TRKB_N has turned the
+* switches off.
+xrestore_dly TRKB_N VSS VSS VDD VDD TRKB_ND sky130_fd_sc_hd__dlygate4sd3_1
+xrestore_inv TRKB_ND VSS VSS VDD VDD RESTORE_N sky130_fd_sc_hd__inv_2
+xrestore0 RBL0 RESTORE_N VREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore1 RBL1 RESTORE_N VREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore2 RBL2 RESTORE_N VREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestore3 RBL3 RESTORE_N VREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrestorer RBLR RESTORE_N VREF VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * transfer interlock
 * The columns reach the SUM nodes only once TRKB and RSTS are low, whatever
@@ -34,11 +64,20 @@ xb2 DT2 DB2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=4 m=4
 xb1 DT1 DB1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=2 m=2
 xb0 DT0 DB0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1
 
-* pads: bottom plate on the bitline, top on VREF, 32 units a bitline
-xpad0 VREF RBL0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=28 m=28
-xpad1 VREF RBL1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=24 m=24
-xpad2 VREF RBL2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=16 m=16
-xpadr VREF RBLR sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1
+* pads: bottom plate on the bitline, 32 units a bitline
+* A pad's top plate is switched by TRK like a column's, so after TRK every
+* bitline keeps the same capacitance and each capacitor unit keeps the same
+* share of the bottom-plate switches' charge when TRKB opens. With the pad
+* tops on VREF, RBL3 (no pads) kept about half of it on CB3 and MAC = 0 read
+* 6 MAC units high in the shift_add_residue bench at tt.
+xpad0 PT0 RBL0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=28 m=28
+xpad1 PT1 RBL1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=24 m=24
+xpad2 PT2 RBL2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=16 m=16
+xpadr PTR RBLR sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1
+xtpp0 PT0 VREF TRK TRK_N VDD VSS sum_switch m=28
+xtpp1 PT1 VREF TRK TRK_N VDD VSS sum_switch m=24
+xtpp2 PT2 VREF TRK TRK_N VDD VSS sum_switch m=16
+xtppr PTR VREF TRK TRK_N VDD VSS sum_switch m=1
 
 * top-plate track switches
 xtop0 CT0 VREF TRK TRK_N VDD VSS sum_switch m=4
@@ -88,6 +127,44 @@ xtn2 CT2 SUMN VSS VDD VDD VSS sum_switch m=16
 xbp2 CB2 SUMP VSS VDD VDD VSS sum_switch m=16
 xtp3 CT3 SUMP VSS VDD VDD VSS sum_switch m=32
 xbn3 CB3 SUMN VSS VDD VDD VSS sum_switch m=32
+
+* DAC top-plate track switches
+xdtop4 DT4 VREF TRK TRK_N VDD VSS sum_switch m=16
+xdtop3 DT3 VREF TRK TRK_N VDD VSS sum_switch m=8
+xdtop2 DT2 VREF TRK TRK_N VDD VSS sum_switch m=4
+xdtop1 DT1 VREF TRK TRK_N VDD VSS sum_switch m=2
+xdtop0 DT0 VREF TRK TRK_N VDD VSS sum_switch m=1
+
+* DAC bottom-plate track switches on the replica bitline
+xdbot4 RBLR DB4 TRKB TRKB_N VDD VSS tgate m=16
+xdbot3 RBLR DB3 TRKB TRKB_N VDD VSS tgate m=8
+xdbot2 RBLR DB2 TRKB TRKB_N VDD VSS tgate m=4
+xdbot1 RBLR DB1 TRKB TRKB_N VDD VSS tgate m=2
+xdbot0 RBLR DB0 TRKB TRKB_N VDD VSS tgate m=1
+
+* DAC orientation DP: top plate to SUMP, bottom to SUMN
+xpt4 DT4 SUMP DP4 DP4_N VDD VSS sum_switch m=16
+xpb4 DB4 SUMN DP4 DP4_N VDD VSS sum_switch m=16
+xpt3 DT3 SUMP DP3 DP3_N VDD VSS sum_switch m=8
+xpb3 DB3 SUMN DP3 DP3_N VDD VSS sum_switch m=8
+xpt2 DT2 SUMP DP2 DP2_N VDD VSS sum_switch m=4
+xpb2 DB2 SUMN DP2 DP2_N VDD VSS sum_switch m=4
+xpt1 DT1 SUMP DP1 DP1_N VDD VSS sum_switch m=2
+xpb1 DB1 SUMN DP1 DP1_N VDD VSS sum_switch m=2
+xpt0 DT0 SUMP DP0 DP0_N VDD VSS sum_switch m=1
+xpb0 DB0 SUMN DP0 DP0_N VDD VSS sum_switch m=1
+
+* DAC orientation DN: top plate to SUMN, bottom to SUMP
+xnt4 DT4 SUMN DN4 DN4_N VDD VSS sum_switch m=16
+xnb4 DB4 SUMP DN4 DN4_N VDD VSS sum_switch m=16
+xnt3 DT3 SUMN DN3 DN3_N VDD VSS sum_switch m=8
+xnb3 DB3 SUMP DN3 DN3_N VDD VSS sum_switch m=8
+xnt2 DT2 SUMN DN2 DN2_N VDD VSS sum_switch m=4
+xnb2 DB2 SUMP DN2 DN2_N VDD VSS sum_switch m=4
+xnt1 DT1 SUMN DN1 DN1_N VDD VSS sum_switch m=2
+xnb1 DB1 SUMP DN1 DN1_N VDD VSS sum_switch m=2
+xnt0 DT0 SUMN DN0 DN0_N VDD VSS sum_switch m=1
+xnb0 DB0 SUMP DN0 DN0_N VDD VSS sum_switch m=1
 
 * SUM reset
 xrstp SUMP VREF RSTS RSTS_N VDD VSS sum_switch m=8

@@ -71,8 +71,8 @@ def test_silent_bench_fails(tmp_path):
 
 
 def test_synchronous_reset_is_caught(tmp_path):
-    rtl = mutant(tmp_path, "always_ff @(posedge CLK or negedge RST_N) begin",
-                 "always_ff @(posedge CLK) begin")
+    rtl = mutant(tmp_path, "always_ff @(posedge count_clk or negedge RST_N) begin",
+                 "always_ff @(posedge count_clk) begin")
     figures = run_bench(compile_bench(rtl, tmp_path / "mutant.vvp"))
     assert figures["failures"] > 0
 

@@ -18,43 +18,118 @@ def generate(tmp_path, text, *options):
     return result, out
 
 
+def control(out):
+    return pathlib.Path(f"{out}.control.spice").read_text()
+
+
+def pwl_points(netlist, name):
+    card = re.search(rf"^v{name} \S+ 0 pwl\((.*)\)$", netlist, re.M)[1].split()
+    return [(float(time.rstrip("n")), level.strip("{}")) for time, level in zip(card[::2], card[1::2])]
+
+
+def level_at(points, time):
+    """The level a pwl source holds at a time in ns, edges counted as done."""
+    current = points[0][1]
+    for at, level in points:
+        if at <= time:
+            current = level
+    return current
+
+
 TWO_SETS = """weights A -8 7 0 0 0 0 0 0 0 0 0 0 0 0 0 1
 vector A 1100000000000000
+vector A 0000000000000000
 weights B 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
 vector B 0000000000000001
 """
 
 
-def test_weight_bits_by_initial_condition(tmp_path):
+def test_first_set_by_initial_condition_second_written(tmp_path):
     result, out = generate(tmp_path, TWO_SETS)
     assert result.returncode == 0, result.stderr
     netlist = out.with_suffix(".spice").read_text()
-    # row 0: -8 in set A (1000), 5 in set B (0101); column 3 is the sign bit
-    assert ".ic v(xdut.xarray.xbit0_3.q)={(wset==0)*vdd}" in netlist
-    assert ".ic v(xdut.xarray.xbit0_0.q)={(wset==1)*vdd}" in netlist
-    # row 1: 7 (0111) in A and 5 (0101) in B share bits 0 and 2
-    assert ".ic v(xdut.xarray.xbit1_0.q)={vdd}" in netlist
-    assert ".ic v(xdut.xarray.xbit1_3.q)={0}" in netlist
+    # row 0 of set A is -8 (1000): column 3 is the sign bit
+    assert ".ic v(xdut.xarray.xbit0_3.q)={vdd} v(xdut.xarray.xbit0_3.qb)={0}" in netlist
+    assert ".ic v(xdut.xarray.xbit0_0.q)={0}" in netlist
+    # set B (5 = 0101 in every row) is written after set A's two conversions:
+    # START edges at cycles 3 and 13, the write from cycle 23, row 15 at cycle 38
+    write_enable, data0, data1 = (pwl_points(netlist, name) for name in ("we", "wdata0", "wdata1"))
+    assert level_at(write_enable, 470) == "vdd" and level_at(write_enable, 770) == "vdd"
+    assert level_at(write_enable, 790) == "0"
+    assert level_at(data0, 770) == "vdd" and level_at(data1, 770) == "0"
+    address3 = pwl_points(netlist, "waddr3")
+    assert level_at(address3, 770) == "vdd" and level_at(address3, 470) == "0"
 
 
-def test_one_run_for_each_weight_set_and_level(tmp_path):
+def test_one_transient_holds_every_set_and_level(tmp_path):
     result, out = generate(tmp_path, TWO_SETS, "--ripple")
     assert result.returncode == 0, result.stderr
-    runs = [line.split() for line in out.with_suffix(".runs").read_text().splitlines() if not line.startswith("#")]
-    assert [run[1:] for run in runs] == [
-        ["wset=0", "ripple_pp=0.0"], ["wset=0", "ripple_pp=0.02"], ["wset=0", "ripple_pp=0.05"],
-        ["wset=1", "ripple_pp=0.0"], ["wset=1", "ripple_pp=0.02"], ["wset=1", "ripple_pp=0.05"]]
-    control = pathlib.Path(f"{out}.run4.control.spice").read_text()
-    assert "conversion 1 ripple20" in control and "conversion 0" not in control
+    text = control(out)
+    assert text.count("\ntran ") == 1
+    tags = re.findall(r'echo "conversion (\d+) (\w+) ', text)
+    assert tags == [("0", "quiet"), ("1", "quiet"), ("0", "ripple20"), ("1", "ripple20"), ("0", "ripple50"),
+                    ("1", "ripple50"), ("2", "quiet"), ("2", "ripple20"), ("2", "ripple50")]
+
+
+def test_ripple_amplitude_steps_ahead_of_start(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS, "--ripple")
+    netlist = out.with_suffix(".spice").read_text()
+    amplitude, start = pwl_points(netlist, "amplitude"), pwl_points(netlist, "start")
+    # the third conversion (set A's first at 20 mV) starts on cycle 23, at 470 ns
+    assert level_at(start, 466) == "vdd"
+    assert level_at(amplitude, 400) == "0" and level_at(amplitude, 420) == "0.02"
+    # two conversions at 20 mV, then 50 mV from the START edge at 870 ns
+    assert level_at(amplitude, 800) == "0.02" and level_at(amplitude, 820) == "0.05"
 
 
 def test_code_sampled_after_done_and_before_next_start(tmp_path):
     result, out = generate(tmp_path, TWO_SETS)
     assert result.returncode == 0, result.stderr
-    control = pathlib.Path(f"{out}.run0.control.spice").read_text()
-    sample = float(re.search(r"find v\(code5\) at=([\d.]+)n", control)[1])
+    sample = float(re.search(r"find v\(code5\) at=([\d.]+)n", control(out))[1])
     # START is taken on the edge at 70 ns; DONE at 250 ns, the next START edge at 270 ns
     assert 250 < sample < 270
+
+
+def test_save_list_holds_every_measured_node_and_no_more(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS, "--lsb", "--residue", "--gain", "--stack")
+    text = control(out)
+    saved = set(" ".join(line[5:] for line in text.splitlines() if line.startswith("save ")).split())
+    measured = set(re.findall(r"(?:v|i)\([^(),]+\)|@[\w.]+\[\w+\]", "\n".join(
+        line for line in text.splitlines() if line.startswith("meas "))))
+    assert measured <= saved
+    assert saved - measured <= {"v(vdd)", *(f"v(code{bit})" for bit in range(6))}
+    assert "save all" not in text
+
+
+def test_residue_in_mac_units_on_mac_zero_only(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS, "--residue")
+    text = control(out)
+    # conversion 1 (no activation) is the only MAC = 0 pattern
+    assert re.findall(r'echo "sum_residue_mac = \$&residue_mac_(\d+)_quiet"', text) == ["1"]
+    # before CLKC fires for d0 (cycle 3.5 of the conversion starting at 270 ns)
+    residue_time = float(re.search(r"meas tran residue_1_quiet_p find v\(xdut.sump\) at=([\d.]+)n", text)[1])
+    assert residue_time == pytest.approx(270 + 70 - 0.5)
+    assert "let residue_mac_1_quiet = residue_1_quiet / (lsb_1_quiet / 4)" in text
+
+
+def test_lsb_on_all_rows_on_and_all_rows_off(tmp_path):
+    text = "weights A " + " ".join(["1"] * 16) + "\nvector A 1111111111111111\nvector A 0000000000000000\n" \
+        "vector A 1000000000000000\n"
+    result, out = generate(tmp_path, text, "--lsb")
+    assert re.findall(r'echo "lsb_mv = \$&lsb_mv_(\d+)_quiet"', control(out)) == ["0", "1"]
+
+
+def test_column_gain_is_signed_and_taken_on_the_capacitors(tmp_path):
+    text = "weights A " + " ".join(["-8"] * 16) + "\nvector A 1111111111111111\n"
+    result, out = generate(tmp_path, text, "--gain")
+    body = control(out)
+    assert "abs(" not in body.split("gain_3_0_quiet =")[1].splitlines()[0]
+    assert "v(xdut.xsa.ct3)" in body and "v(xdut.xsa.dt4)" in body
+    # held charge read after TRK opens and before TRKB opens (cycle 2.5)
+    held = float(re.search(r"meas tran cap_c3_e_0_quiet_p find v\(xdut.xsa.ct3\) at=([\d.]+)n", body)[1])
+    assert held == pytest.approx(70 + 50 - 0.5)
+    # only column 3 has eight or more on cells
+    assert re.findall(r"let gain_(\d)_0_quiet", body) == ["3"]
 
 
 def test_start_and_activations_meet_the_edge(tmp_path):
@@ -63,7 +138,7 @@ def test_start_and_activations_meet_the_edge(tmp_path):
     start = re.search(r"^vstart .*$", netlist, re.M)[0]
     assert "65.0000n {0} 65.1500n {vdd}" in start and "85.0000n {vdd} 85.1500n {0}" in start
     act1 = re.search(r"^vact1 .*$", netlist, re.M)[0]
-    assert "65.1500n {(wset==0)*vdd}" in act1
+    assert "65.1500n {vdd}" in act1
 
 
 def test_late_activation_change(tmp_path):
@@ -74,10 +149,15 @@ def test_late_activation_change(tmp_path):
     assert "95.0000n {0} 95.1500n {vdd}" in act15
 
 
-def test_write_takes_one_weight_set(tmp_path):
-    result, _ = generate(tmp_path, TWO_SETS, "--write")
-    assert result.returncode != 0
-    assert "one weight set" in result.stderr + result.stdout
+def test_write_of_the_first_set_comes_before_its_conversions(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS.split("weights B")[0], "--write")
+    assert result.returncode == 0, result.stderr
+    netlist = out.with_suffix(".spice").read_text()
+    assert ".ic v(xdut.xarray" not in netlist
+    write_enable, start = pwl_points(netlist, "we"), pwl_points(netlist, "start")
+    first_start = next(at for at, level in start if level == "vdd")
+    last_write = max(at for at, level in write_enable if level == "vdd")
+    assert last_write < first_start
 
 
 @pytest.mark.parametrize("text", ["weights A 1 2 3\nvector A 1111111111111111\n", "vector A 0101\n", ""])

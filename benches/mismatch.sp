@@ -1,0 +1,30 @@
+silver-tally mismatch: four conversions with mismatch drawn in every device
+.include $ROOT/spice/silver_tally.spice
+.include $ROOT/spice/sar_ctrl_cosim.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/build/cases/mismatch.spice
+
+* mismatch is drawn when the run asks for samples
+.param MC_MM_SWITCH=1
+
+* supply through the package's resistance and inductance
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd_pkg 0.5
+lsupply vdd_pkg vdd 0.5n
+* decoupling of the shared rail on the chip, with its series resistance
+cdecap vdd vdd_esr 200p
+resr vdd_esr 0 1
+* The weights are set by initial conditions, so the run starts with the rail
+* already charged; from a discharged rail the stored cells fought their own
+* supply and the first step failed at ff_hot.
+.ic v(vdd)={vdd} v(vdd_pkg)={vdd}
+
+.option reltol=1e-3
+* KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
+* devices) make this deck about four times faster.
+.options klu xtrtol=7
+.control
+set num_threads=1
+.include $ROOT/build/cases/mismatch.control.spice
+.endc
+.end

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Render the shift_add core to a small PNG in the kit's layer colours."""
+import argparse
+import os
+
+import klayout.lay as lay
+
+# drawing layers shown, (layer, datatype); implants, markers and cuts are left out
+SHOWN = {
+    (64, 20),  # nwell
+    (65, 20),  # diff
+    (66, 20),  # poly
+    (67, 20),  # li1
+    (68, 20),  # met1
+    (69, 20),  # met2
+    (70, 20),  # met3
+    (71, 20),  # met4
+    (89, 44),  # capm
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", help="layout to render")
+    parser.add_argument("png", help="image to write")
+    parser.add_argument("--width", type=int, default=1000, help="image width in pixels")
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(args.gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+        view.set_layer_properties(layers, props)
+        layers.next()
+
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = round(args.width * box.height() / box.width())
+    view.save_image(args.png, args.width, height)
+
+
+if __name__ == "__main__":
+    main()
