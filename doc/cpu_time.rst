@@ -117,5 +117,64 @@ two to five other ngspice processes:
 CI
 --
 
-The figures of the last fresh-clone CI run stand here once that run has been
-made (see signoff/pending, row ci_time).
+One run of `bash .ci/run` in a fresh clone with an empty HOME on
+2026-12-20 (07:40 to 08:29) took 49.2 minutes of wall time and 266 minutes of
+user CPU, against the 45 minutes allowed. Its largest process held 2.23 GB
+(the energy deck, with sar_ctrl as transistors). Another simulation of one
+or two ngspice processes shared the machine for most of that run, so the
+wall time is slightly high. Building and the tests took under two minutes,
+signoff/comparator.toml half a minute, signoff/shift_add.toml about four
+minutes, and the spec check of signoff/silver_tally.toml 44.8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time of its runs, summed
+     - Longest run
+   * - ripple
+     - 3
+     - 94.3 min
+     - 32.0 min
+   * - mac
+     - 3
+     - 71.9 min
+     - 24.5 min
+   * - write_hold
+     - 5
+     - 46.4 min
+     - 12.1 min
+   * - main
+     - 5
+     - 42.5 min
+     - 9.3 min
+   * - rwl_droop
+     - 3
+     - 17.4 min
+     - 6.1 min
+   * - energy
+     - 1
+     - 6.1 min
+     - 6.1 min
+   * - latency
+     - 2
+     - 5.7 min
+     - 3.0 min
+   * - offset
+     - 40
+     - 2.3 min
+     - 0.1 min
+   * - write_busy, shift_add_residue, sar_ctrl_check, read_port_mismatch, tgate_track
+     - 50
+     - 3.5 min
+     - 0.6 min
+
+signoff starts the runs in the order of the specification's rows, so the
+three ripple runs, the longest, start about 15 minutes in, behind write_hold,
+main, mac, latency and offset, and end the spec check. Their 32 minutes and
+the 266 CPU-minutes on eight cores are what keep the run above 45 minutes.
+The ripple bench's 24 conversions and a write cannot be shared with mac,
+because benches share no results. The ripple re-run after the stimulus fix
+(three corners with `signoff sim -j 3`, 08:31 to 09:01) took 29.3 minutes and
+86 CPU-minutes.

@@ -15,9 +15,10 @@ switches inside the core. A second reason is the sign-off's netlist: with
 both blocks listed as cells, it wrote the shared switch subcircuits twice and
 ngspice rejected the deck (see signoff/pending, row cells_shared).
 
-Pad top plates. A pad's top plate goes to VREF through a TRK switch instead
-of sitting on VREF, so every bitline holds the same capacitance once TRK has
-opened (see doc/failures/transfer_offset.rst).
+Pad top plates and bitline restore. A pad's top plate goes to VREF through a
+TRK switch instead of sitting on VREF, so every bitline holds the same
+capacitance once TRK has opened, and every bitline goes back to VREF once its
+bottom plates are off it (see doc/failures/transfer_offset.rst).
 
 Benches. mac and ripple are plain decks again, one ngspice process for each
 corner. The second weight set is written through the write path inside the

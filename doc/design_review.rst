@@ -188,8 +188,10 @@ specification once more. The case numbers follow on from the reviews above.
        pads to take it, and that charge lands on SUMP at transfer.
      - serious
      - Pad top plates switched by TRK, so every bitline keeps the same
-       capacitance after TRK, and the bottom-plate PMOS at the lvt minimum
-       (doc/failures/transfer_offset.rst).
+       capacitance after TRK, the bottom-plate PMOS at the lvt minimum, and
+       every bitline back on VREF once its bottom plates are off it
+       (doc/failures/transfer_offset.rst). The fresh-clone run of
+       2026-12-20 read main within 1 LSB at all five corners.
      - sum_residue (mac, three corners) and sum_residue_main (main, five
        corners), each at most 1 MAC unit; transfer_residue_block and the
        two transfer_dac_balance rows of the shift_add_residue bench at five

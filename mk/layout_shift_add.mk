@@ -22,5 +22,5 @@ build/netlist/shift_add_lvs.spice: spice/shift_add.spice build/netlist/tgate.spi
 	sed '/^\.end$$/d' build/netlist/tgate.spice build/netlist/sum_switch.spice >> $@
 
 layout-shift-add-png: doc/layout_shift_add.png
-doc/layout_shift_add.png: build/layout/shift_add.gds scripts/layout_png_shift_add.py
-	$(PYTHON_EXE) scripts/layout_png_shift_add.py $< $@
+doc/layout_shift_add.png: build/layout/shift_add.gds scripts/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/layout_png.py --width 1000 --no-labels $< $@

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render a drawn cell to a PNG in the kit's layer colours, wells to metal3."""
+"""Render a drawn cell to a PNG in the kit's layer colours, wells to the MIM layer."""
 import argparse
 import os
 
@@ -19,6 +19,8 @@ SHOWN = {
     (69, 20),  # met2
     (69, 44),  # via2
     (70, 20),  # met3
+    (71, 20),  # met4
+    (89, 44),  # capm
 }
 
 
@@ -27,12 +29,13 @@ def main():
     parser.add_argument("gds", help="layout to render")
     parser.add_argument("png", help="image to write")
     parser.add_argument("--width", type=int, default=640, help="image width in pixels")
+    parser.add_argument("--no-labels", action="store_true", help="leave out the port labels")
     args = parser.parse_args()
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false" if args.no_labels else "true")
     view.load_layout(args.gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 

@@ -28,6 +28,7 @@ SLOT_CYCLES = 10            # nine cycles a conversion and one idle
 WRITE_CYCLES = 17           # sixteen rows and the cycle that drops WE
 SOURCE_OHMS = 500
 RIPPLE_LEVELS = (("quiet", 0.0), ("ripple20", 0.02), ("ripple50", 0.05))
+RIPPLE_LEAD = 7e-9          # after the code sample at cycle 9.6 of the last slot
 COLUMN_PLATES = ("xdut.xsa.ct{0}", "xdut.xsa.cb{0}")
 REPLICA_PLATES = ("xdut.xsa.dt4", "xdut.xsa.db4")      # b4 holds 16 k, the replica's whole swing
 VECTOR = re.compile(r"(?:v|i)\([^(),]+\)|@[\w.]+\[\w+\]")
@@ -134,13 +135,15 @@ def sources(plan, args):
                 cell = f"xdut.xarray.xbit{row}_{column}"
                 cards.append(f".ic v({cell}.q)={{{level(bits[column])}}} v({cell}.qb)={{{level(1 - bits[column])}}}")
 
-    # Ripple amplitude and phase step three cycles ahead of each START, so
-    # the supply network has settled before the window opens.
+    # Ripple amplitude and phase step once the previous code is registered
+    # and sampled, 7 ns ahead of START and a cycle before the window opens.
+    # Stepped three cycles ahead, they fell inside the previous conversion's
+    # last decisions and moved its code.
     if args.ripple:
         amplitude, phase = Pwl("0"), Pwl("0")
         for time, _conv, _tag, pp, position in plan.slots:
-            amplitude.set(time - 3 * PERIOD, f"{pp:g}", ramp=5e-9)
-            phase.set(time - 3 * PERIOD, f"{90 * (position % 4)}")
+            amplitude.set(time - RIPPLE_LEAD, f"{pp:g}", ramp=2e-9)
+            phase.set(time - RIPPLE_LEAD, f"{90 * (position % 4)}")
         cards += amplitude.card("amplitude", "ripple_pp", ohms=1)
         cards += phase.card("phase", "ripple_phase", ohms=1)
     return "\n".join(cards) + "\n"

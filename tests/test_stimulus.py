@@ -71,15 +71,19 @@ def test_one_transient_holds_every_set_and_level(tmp_path):
                     ("1", "ripple50"), ("2", "quiet"), ("2", "ripple20"), ("2", "ripple50")]
 
 
-def test_ripple_amplitude_steps_ahead_of_start(tmp_path):
+def test_ripple_steps_between_code_sample_and_start(tmp_path):
     result, out = generate(tmp_path, TWO_SETS, "--ripple")
-    netlist = out.with_suffix(".spice").read_text()
-    amplitude, start = pwl_points(netlist, "amplitude"), pwl_points(netlist, "start")
-    # the third conversion (set A's first at 20 mV) starts on cycle 23, at 470 ns
+    netlist, text = out.with_suffix(".spice").read_text(), control(out)
+    amplitude, phase, start = (pwl_points(netlist, name) for name in ("amplitude", "phase", "start"))
+    # the third conversion (set A's first at 20 mV) starts on cycle 23, at 470 ns;
+    # the second one's code is sampled at 462 ns
     assert level_at(start, 466) == "vdd"
-    assert level_at(amplitude, 400) == "0" and level_at(amplitude, 420) == "0.02"
+    assert 'find v(code5) at=462.0000n' in text
+    assert level_at(amplitude, 462.5) == "0" and level_at(amplitude, 466) == "0.02"
     # two conversions at 20 mV, then 50 mV from the START edge at 870 ns
-    assert level_at(amplitude, 800) == "0.02" and level_at(amplitude, 820) == "0.05"
+    assert level_at(amplitude, 862.5) == "0.02" and level_at(amplitude, 866) == "0.05"
+    # the second conversion of a group sits at 90 degrees from its start on
+    assert level_at(phase, 662.5) == "0" and level_at(phase, 664) == "90"
 
 
 def test_code_sampled_after_done_and_before_next_start(tmp_path):

@@ -61,7 +61,12 @@ now 0.42 x 0.35 um, the smallest lvt device, which cuts the charge left at
 (limit 2 mV) instead of 0.015 mV. On the whole circuit at tt, a two-conversion
 deck of the mac bench gave a residue of 0.008 MAC units at reltol 1e-4.
 
-What is left is the columns against the DAC at the hot corners, about 2 MAC
-units at full scale at fs_hot. The DAC's bottom plates sit at the replica's
-level when TRKB opens, the columns' at theirs, and the switch charge moves
-with that voltage.
+The crossed corner ff_hot_lv (ff, 1.7 V, 85 C) then read -2.4, -2.3 and 5.4
+MAC units: with only 1.7 V on its gate, the off lvt PMOS leaked each plate
+toward its discharged bitline for the rest of the conversion. shift_add now
+returns every bitline to VREF through a small PMOS once TRKB has turned the
+switches off (a delay cell behind TRKB_N keeps the two apart), so an open
+switch holds only the few tens of mV between a plate and VREF. The same
+bench then gave 0.15, -1.01 and 1.39 at ff_hot_lv and 0.29, -1.15 and 1.29
+at fs_hot. What is left is the columns against the DAC at the hot corners,
+about 1.3 MAC units at full scale.

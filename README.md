@@ -5,46 +5,61 @@ silver-tally is the compute-in-memory read-out macro of an edge inference chip, 
 ```
  ACT[15:0] --> read_frontend --RWL[15:0], RWLR--> cim_array (16 x 4 data cells, 16 replica cells)
  WE WADDR WDATA ---------------------------------> (write decoder, write drivers)   <-- BUSY
-                 RBL[3:0] --> shift_add (every capacitor of the five bitlines) --+-- SUMP/SUMN --> comparator --> sar_ctrl --> CODE[5:0], DONE
-                 RBLR ------> cdac (DAC track and orientation switches) ---------+
-                               ^ PRE_N, RDEN, TRK, TRKB, RSTS, XFER, DP[4:0], DN[4:0], CLKC from sar_ctrl
+                 RBL[3:0], RBLR --> shift_add (every capacitor of the five bitlines, the DAC and all plate switches) -- SUMP/SUMN --> comparator --> sar_ctrl --> CODE[5:0], DONE
+                                     ^ PRE_N, RDEN, TRK, TRKB, RSTS, XFER, DP[4:0], DN[4:0], CLKC from sar_ctrl
 ```
 
-A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. The datasheet, doc/datasheet.rst, describes the ports, the sequence and the operation.
+A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. The datasheet, doc/datasheet.rst, describes the ports, the sequence and the operation. The comparator and shift_add are drawn in Magic (layout/), and both pass DRC and LVS; doc/layout_comparator.png and doc/layout_shift_add.png show them.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). No block is drawn yet, so none comes from an extracted layout. Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone on 2026-12-19 (23:34 to 01:08, 93 minutes on 8 cores). mac and ripple failed at ff_hot in that run (the run started with the rail discharged, see doc/failures/ff_hot_start.rst); their ff_hot figures come from `signoff sim signoff/silver_tally.toml mac|ripple --corner ff_hot` runs after the fix, on the same day.
+Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (07:40 to 08:29, 49 minutes on 8 cores). In that run the comparator is simulated from its extracted layout and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is drawn, but the whole-circuit benches still simulate its schematic (see signoff/pending, row layout_in_benches); its extracted netlist is judged only by signoff/shift_add.toml.
 
 | Row of the specification | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | write_hold: pattern and complement written at 1.7 V and held | 0 bits | 0 | all five at 1.7 V | met |
 | main_typical: whole circuit from power-up, writes, four conversions | 1 LSB | 1 | tt | met |
-| main_corners: the same at every corner | 1 LSB | 2 at fs_hot, 1 elsewhere | all five | missed, pending |
+| main_corners: the same at every corner | 1 LSB | 1 | all five | met |
 | mac_patterns: sixteen patterns | 1 LSB | 1 | tt, ss_cold, ff_hot | met |
-| conversion_time: START edge to DONE, sar_ctrl as transistors | 200 ns | 180.45 | ss_cold at -20 and 85 C | met |
-| comparator_offset: sigma of 40 mismatch samples | 3 mV | 1.49 | tt | met on the schematic |
-| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 | tt, ss_cold, ff_hot | met |
-| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 1 (ss_cold), 0 (tt, ff_hot) | tt, ss_cold, ff_hot | met |
-| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 28.0 | tt | missed, pending |
-| lsb_at_comparator: last DAC step on all-rows-on patterns | at least 6 mV | 6.39 (ss_cold), 8.02 (tt), 9.96 (ff_hot) | tt, ss_cold, ff_hot | met |
-| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 645 | ss_cold | met |
+| conversion_time: START edge to DONE, sar_ctrl as transistors | 200 ns | 181.64 | ss_cold at -20 and 85 C | met |
+| comparator_offset: sigma of 40 mismatch samples, extracted comparator | 3 mV | 1.53 | tt | met |
+| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 2 (tt), 1 (ss_cold, ff_hot), from a re-run after the stimulus fix | tt, ss_cold, ff_hot | missed, pending |
+| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 2 (tt, ss_cold), 1 (ff_hot), from the same re-run | tt, ss_cold, ff_hot | missed |
+| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 24.9 | tt | missed, pending |
+| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.72 (ss_cold), 8.56 (tt), 10.65 (ff_hot) | tt, ss_cold, ff_hot | met |
+| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 609 | ss_cold | met |
 | model_agreement, model_inl (stretch) | 1 LSB, 0.5 LSB | not built | | pending |
 | logic_bench, flow_routing, flow_setup, flow_hold | | not built | | pending |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | met |
 
-Rows of our own, from the same runs:
+Rows of our own, from the same run:
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| read_stack_saturation_ff_hot | at least 0 mV | 249 | ff_hot | met |
-| column_gain: drop per on cell of a column against the replica | 1.25 % | 2.15 (ss_cold), 0.46 (tt), 0.50 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
-| latency_code: code of the timed conversion | 1 LSB | 1 | ss_cold at -20 and 85 C | met |
-| vrwl_droop: V_RWL below its settled value in the second of two windows | 10 mV | 1.32 | ss_cold, tt, ff_hot | met |
+| read_stack_saturation_ff_hot | at least 0 mV | 174 | ff_hot | met |
+| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 2.40 (ss_cold), 2.36 (tt), 2.22 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
+| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | -0.11 (ss_cold), 0.05 (ff_hot) | tt, ss_cold, ff_hot | met |
+| sum_residue_main: the same on main | -1 to 1 | 0.09 (fs_hot) | all five | met |
+| transfer_residue_block: shift_add alone at MAC = 0 | -1 to 1 | 0.29 (fs_hot) | all five | met |
+| transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112 | -2 to 2 | -1.15, 1.29 (fs_hot) | all five | met |
+| read_current_mismatch: one data cell against another, sigma of 40 samples | 3 % | 1.54 | tt | met |
+| latency_code: code of the timed conversion | 1 LSB | 0 | ss_cold at -20 and 85 C | met |
+| vrwl_droop: V_RWL below its settled value in the second of two windows | 10 mV | 1.34 (ff_hot) | ss_cold, tt, ff_hot | met |
 | vrwl_droop_pattern: droop with all rows against one row active | 2 mV | 2.82 (ff_hot) | ss_cold, tt, ff_hot | missed, pending |
 | write_with_busy: write on the START edge taken, during BUSY ignored | 0 | 0 | tt, ss_cold, ff_hot | met |
 | sar_ctrl_order, sar_ctrl_code: handover order and code assembly | 1 | 1 | tt | met |
-| tgate_tracking: bottom plate of 20 units, 5 ns after a 0.1 V step | 2 mV | 0.015 | ss_cold | met |
+| tgate_tracking: bottom plate of 20 units, 5 ns after a 0.1 V step | 2 mV | 1.25 | ss_cold | met |
+
+The drawn blocks, from the same run:
+
+| Configuration | Checks | Row | Figure | Status |
+|---|---|---|---|---|
+| signoff/comparator.toml | DRC, LVS (27 devices), extraction | decision_time: CLKC to a decision with 1 mV in, extracted | 2.39 ns at ss_cold, limit 5 ns | SIGNOFF PASS |
+| signoff/shift_add.toml | DRC, LVS (1,648 devices), extraction | residue: MAC = 0 on the extracted core | 1.27 MAC units at fs_hot, limit 1 | open, pending |
+
+The ripple figures come from `signoff sim signoff/silver_tally.toml ripple --corner tt,ss_cold,ff_hot` (08:31 to 09:01 on the same day), run after a fix to the ripple stimulus. In the CI run the stimulus still stepped the ripple level inside the previous conversion's last cycles, and supply_ripple read 2 LSB at two corners. Nothing but the ripple stimulus changed between the two runs.
+
+The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others) was caught by transfer_dac_balance in that run. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
 
 What is not met or not built yet stands in signoff/pending, each row with its reason.
 
@@ -61,7 +76,7 @@ bash .ci/run                                  # the main job: build, tests, sign
 make test                                     # the tests alone
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/silver_tally.toml BENCH --corner tt`.
+While designing, one bench runs at one corner with `signoff sim signoff/silver_tally.toml BENCH --corner tt`. `make crossed` runs the short block benches at the crossed corners, and `make mismatch` the whole conversion over ten mismatch seeds; neither is part of CI.
 
 ## Layout of the repository
 
@@ -71,7 +86,8 @@ While designing, one bench runs at one corner with `signoff sim signoff/silver_t
 | spice/ | blocks above the leaves and the top, hand-written SPICE |
 | rtl/ | sar_ctrl in SystemVerilog |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | stimulus generation, measurement scripts, the gate-netlist converter |
+| layout/ | Magic scripts that draw the comparator and shift_add |
+| scripts/ | stimulus generation, measurement scripts, the gate-netlist converter, the layout pictures |
 | tests/ | pytest tests, the logic's Icarus tests, pattern files in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits, the pending list, and the crossed corners (run outside CI) |
 | doc/ | datasheet, design review, design notes |
