@@ -48,7 +48,7 @@ build/cases/latency.spice: tests/cases/latency_patterns.txt scripts/stimulus.py 
 
 # Whole conversions with mismatch at tt, ten seeds, written to doc/ (about
 # 100 CPU-minutes, so not part of CI)
-MISMATCH_RUN := signoff sim signoff/silver_tally.toml mismatch --corner tt --samples 10
+MISMATCH_RUN := signoff sim signoff/silver_tally.toml mismatch --corner tt --samples 10 -j 4
 .PHONY: mismatch
 mismatch: build/cases/mismatch.spice
 	$(MISMATCH_RUN) | tee build/mismatch.log

@@ -16,9 +16,12 @@ resr vdd_esr 0 1
 * reltol 1e-3 against 1e-4 on a two-conversion deck of the mac bench at tt:
 * SUM residue 0.016 against 0.008 MAC units, last DAC step 8.50 against
 * 8.47 mV, at 163 against 305 s of CPU (doc/cpu_time.rst).
-* KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
-* devices) make this deck about four times faster.
-.options klu xtrtol=7
+* KLU makes this deck about four times faster. ngspice cuts trtol to 1 when
+* XSPICE devices are present, and xtrtol sets it back. At 7 the comparator
+* latch was integrated too coarsely and took a +8.5 mV residue as negative in
+* the ripple bench; 3 decides it right, and bypass then saves about a quarter
+* of the transient (doc/failures/decision_tolerance.rst).
+.options klu xtrtol=3 bypass=1
 .control
 set num_threads=1
 .include $ROOT/build/cases/main.control.spice

@@ -5,9 +5,9 @@ silver-tally ripple: eight patterns quiet and with 20 mV and 50 mV of 25 MHz rip
 .include $ROOT/build/cases/ripple.spice
 
 * ripple source behind the package's resistance and inductance
-* Amplitude and phase step between conversions, three cycles before each
-* START: every pattern runs quiet, then at 20 mV and 50 mV peak to peak, and
-* the four patterns of a set see the four phases.
+* Amplitude and phase step between conversions, 7 ns before each START:
+* every pattern runs quiet, then at 20 mV and 50 mV peak to peak, and the
+* four patterns of a set see the four phases.
 bsupply vdd_src 0 v = {vdd} + v(ripple_pp)/2 * sin(2*3.14159265*25e6*time + v(ripple_phase)*3.14159265/180)
 rsupply vdd_src vdd_pkg 0.5
 lsupply vdd_pkg vdd 0.5n
@@ -23,9 +23,12 @@ resr vdd_esr 0 1
 * reltol 1e-3 against 1e-4 on a two-conversion deck of the mac bench at tt:
 * SUM residue 0.016 against 0.008 MAC units, last DAC step 8.50 against
 * 8.47 mV, at 163 against 305 s of CPU (doc/cpu_time.rst).
-* KLU and the usual truncation tolerance (ngspice cuts trtol to 1 for XSPICE
-* devices) make this deck about four times faster.
-.options klu xtrtol=7
+* KLU makes this deck about four times faster. ngspice cuts trtol to 1 when
+* XSPICE devices are present, and xtrtol sets it back. At 7 the comparator
+* latch was integrated too coarsely and took a +8.5 mV residue as negative in
+* the ripple bench; 3 decides it right, and bypass then saves about a quarter
+* of the transient (doc/failures/decision_tolerance.rst).
+.options klu xtrtol=3 bypass=1
 .control
 set num_threads=1
 .include $ROOT/build/cases/ripple.control.spice

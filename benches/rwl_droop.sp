@@ -108,6 +108,10 @@ cload_rbl2 rbl2 vss 0.68p
 cload_rbl3 rbl3 vss 0.68p
 cload_rblr rblr vss 0.68p
 
+
+* KLU gives the same droop figures in about 175 s a corner against 330 to
+* 660 s without it (doc/cpu_time.rst)
+.options klu
 .control
 set num_threads=1
 save v(vdd) v(xfront.vrwl) v(rblr) v(rbl0) v(xarray.xbit15_3.q)

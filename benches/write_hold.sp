@@ -130,6 +130,9 @@ cload_rbl2 rbl2 vss 0.68p
 cload_rbl3 rbl3 vss 0.68p
 cload_rblr rblr vss 0.68p
 
+* KLU took the ss_cold run from 492 to 277 s of CPU (doc/cpu_time.rst)
+.options klu
+
 .control
 set num_threads=1
 save v(vdd)

@@ -118,13 +118,20 @@ shift_add and the front end, extracted comparator.
      - 2.10
      - 0.24
      - 0.90
-   * - rwl_droop, vrwl_droop_diff_mv (limit 2)
+   * - rwl_droop, vrwl_droop_diff_mv (limit 2), first dummies
      - 1.45
      - 0.71
      - 2.45
      - 1.42
      - 1.41
      - 2.82
+   * - rwl_droop, vrwl_droop_diff_mv (limit 2), dummies at L = 2 um, replica at 1.1 IBIAS
+     - 0.56
+     - 0.34
+     - 0.61
+     - 1.41
+     - 0.27
+     - 1.58
    * - rwl_droop, k_mv
      - 49.9
      - 47.8
@@ -161,8 +168,13 @@ shift_add and the front end, extracted comparator.
      - 1, 1
      - 1, 1
 
-vrwl_droop_pattern misses its 2 mV at ff_hot_lv and ff_hot_highcap, as it
-does at the locked ff_hot corner (signoff/pending): the dummy loads of the
-inactive rows draw more gate charge than a real row, and fast devices at
-85 C widen the gap. The early voltage is at least 30 V where the plan asks
+vrwl_droop_pattern missed its 2 mV at ff_hot_lv and ff_hot_highcap, as it
+did at the locked ff_hot corner: the dummy loads of the inactive rows drew
+more of the boost's charge than a real row, and fast devices at 85 C widened
+the gap. With the dummies shortened to L = 2 um and the replica at 1.1 IBIAS
+(doc/failures/dummy_row_load.rst), rwl_droop was run again at the six
+crossings (`signoff sim signoff/crossed/crossed.toml rwl_droop`, 13:05 on
+2026-12-20) and the row holds at every one, 1.58 mV at most. The other
+benches, and the other rwl_droop rows of the table, are from the first run
+and were not run again after those changes. The early voltage is at least 30 V where the plan asks
 for it (the fast and hot corners); at ss_cold_lowcap it is 29.8 V.

@@ -51,18 +51,22 @@ Every figure is from the schematic, from
      - Before
      - sar_ctrl gated
      - Write control gated too
-     - After
+     - Delay cells on the enables
+     - Lighter drivers
    * - sar_ctrl
      - 10.76
      - 7.08
      - 7.08
      - 7.32
+     - 6.70
    * - write path
      - 1.21
      - 1.21
      - 0.13
      - 0.13
+     - 0.13
    * - cells
+     - 0.00
      - 0.00
      - 0.00
      - 0.00
@@ -72,40 +76,143 @@ Every figure is from the schematic, from
      - 6.90
      - 6.90
      - 6.90
+     - 6.90
    * - shift-add switch drivers
      - 1.34
      - 1.34
      - 1.34
+     - 1.33
      - 1.33
    * - comparator
      - 2.87
      - 3.57
      - 3.57
      - 3.58
+     - 3.54
    * - VREF
      - 5.08
      - 5.10
      - 5.10
+     - 5.34
      - 5.34
    * - clock pins
      - 1.29
      - 0.49
      - 0.34
      - 0.34
+     - 0.35
    * - conversion_pj
      - 29.46
      - 25.70
      - 24.47
      - 24.93
+     - 24.28
 
 Before (05:02 to 05:14) has sar_ctrl and the write control as they were in
 the first whole-circuit cut. The second
 column (05:50 to 06:02) has the new sar_ctrl and the old write control, and
-the third (05:35 to 05:47) both changes. After (06:39 to 06:51) is the tree as
-it stands, with the second delay cell on each DAC enable described below.
+the third (05:35 to 05:47) both changes. The fourth (06:39 to 06:51) adds the
+second delay cell on each DAC enable described below, and a rerun of that
+tree from 10:27 to 10:35 gave the same figures within 0.01 pJ. Lighter
+drivers (11:22 to 11:29) is the tree as it stands, with the smaller output
+drivers and the shift-only counter of sar_ctrl.
 The comparator and the shift-add block were being revised while these runs
 were made, which is why the comparator, the shift-add drivers and VREF moved
 between runs that did not touch them.
+
+The tree as it lands adds the measured plate and wire loads of the redrawn
+shift_add and the shorter idle-row dummies of the wordline drivers. On it the
+bench gave 24.84 pJ (12:27 to 12:33): sar_ctrl 6.68, read front end 6.90,
+VREF 5.43, comparator 4.03, shift-add drivers 1.32, clock pins 0.35 and write
+path 0.13. The comparator's rise came with the heavier SUM nodes of the
+measured loads and was not traced further.
+
+Where the charge goes
+---------------------
+
+To split each block further, we ran a copy of the energy bench in which every
+kit cell of sar_ctrl, every instance of the read front end and each branch of
+rwl_bias draws its supply through a 0 V source of its own, and integrated
+each source over the same slot. The copy gave the block totals of the bench
+within 0.04 pJ. The table is from its run of 11:01 to 11:07, on the tree
+before the driver change, with the sar_ctrl column repeated from a run of
+11:42 to 11:50 on the tree as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - pJ before
+     - pJ now
+   * - sar_ctrl, flops
+     - 2.23
+     - 2.20
+   * - sar_ctrl, other logic gates
+     - 1.11
+     - 0.78
+   * - sar_ctrl, counter clock gate and the count clock it drives
+     - 0.74
+     - 0.74
+   * - sar_ctrl, twelve delay cells
+     - 0.53
+     - 0.53
+   * - sar_ctrl, CLKC driver and the comparator's clock pins
+     - 0.76
+     - 0.64
+   * - sar_ctrl, TRK, TRKB and RDEN drivers with their loads
+     - 1.12
+     - 1.10
+   * - sar_ctrl, the other 21 drivers, PRE_N among them
+     - 0.84
+     - 0.70
+   * - rwl_bias, boost units through their drain switch
+     - 4.21
+     -
+   * - rwl_bias, always-on follower
+     - 0.80
+     -
+   * - rwl_bias, IBIAS diode and replica branch
+     - 1.07
+     -
+   * - row drivers, replica driver and boost gate
+     - 0.60
+     -
+   * - activation latches
+     - 0.20
+     -
+   * - VREF through the precharge devices
+     - 1.33
+     -
+   * - VREF through shift_add
+     - 4.01
+     -
+
+Most of sar_ctrl's charge is clocking rather than switching of its outputs.
+The seven flops on the gated count clock take about 27 fJ each per cycle
+whether their data changes or not, and the clock gate and the count clock
+net add about 74 fJ a cycle. In the read front end, the boost units draw
+1.15 pJ from the START edge until RDEN rises, 2.03 pJ while the wordlines
+charge and 0.97 pJ in the window. The window's share is the standing current
+of their fifteen switched loads, about 25 uA, and the first share is that
+current plus the kick of the drain switch described under V_RWL boost. In
+this bench V_RWL is still 48 mV short of its settled 806 mV at the START
+edge, so the kick lifts it to 0.97 V before the wordlines rise. Only the
+wordline charge, about 1 pC, is work the conversion needs.
+
+VREF's charge is mostly signal. The cells take about 0.72 V off each of the
+five bitlines in the window, which VREF replaces through the top plates and
+the restore devices. The precharge devices draw 0.84 pJ in the first half
+cycle, while the bitlines return from the 1.26 V they float at before START,
+and 0.38 pJ in the half cycle where the wordlines are up and the precharge
+still on.
+
+The bench measures the first conversion after power-up, which costs a little
+more than the ones after it. A scratch copy of the bench with a second START
+on the cycle after BUSY falls (run of 11:38 to 11:49) gave 24.25 pJ for the
+second conversion, against 24.76 pJ for the first in the probe run of 11:42
+to 11:50 on the same tree. V_RWL stood at 806 mV at the second START edge
+against 766 mV at the first, and the read front end and sar_ctrl each drew
+0.26 pJ less. We keep judging the first conversion.
 
 sar_ctrl
 --------
@@ -127,14 +234,32 @@ before, so CMPP is settled at both.
 The gate also stays open while the hold's falling-edge copy differs from its
 rising-edge copy. After a reset this passes the next falling edge, so TRK,
 TRKB and RSTS still close half a cycle after RST_N, whichever phase of the
-clock RST_N comes in. The sequence, the two delay cells between RDEN and TRK
-and the output drivers are unchanged. sar_ctrl fell from 10.76 to 7.08 pJ and
+clock RST_N comes in. The sequence and the two delay cells between RDEN and
+TRK stayed as they were. sar_ctrl fell from 10.76 to 7.08 pJ and
 the clock pins from 1.29 to 0.49 pJ.
 
 A decision flop now loads on the same edge that opens its capacitor's DP and
 DN gates, so the delay on the enable must outlast the flop's clock-to-output
 time. One delay cell did at tt but not at ss_cold, so each enable passes two
 (sky130_fd_sc_hd__dlygate4sd3_1), which costs 0.24 pJ.
+
+Output drivers and counter
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Only PRE_N, TRK, TRKB and RDEN keep a buf_4, because they load every
+precharge device, every bottom-plate switch and every row driver, and their
+edges set the window. XFER, RSTS, CLKC and the ten DP and DN lines drive an
+inverter and at most 32 small switch gates each and have half a cycle to
+settle, so they now have a buf_2 like CODE, DONE and BUSY. The
+counter also lost its hold term. The gated clock only runs while a START is
+taken, while a conversion runs, or for the falling edge after a reset, and in
+the last case the count is 00000, so the count simply shifts. Only bit 0
+needs a term of its own, which is set by the START and then kept until
+count[4] is set. This took the netlist from 101 to 90 cells, and sar_ctrl fell
+from 7.32 to 6.70 pJ. The next-state logic gave 0.33 pJ of that, the CLKC
+driver 0.12 pJ and the other lighter drivers 0.13 pJ. The latency bench
+at ss_cold, the sar_ctrl check at tt and main at tt still pass (runs of 11:35
+to 11:41, 11:41 and 11:29 to 11:38).
 
 Write control
 -------------
@@ -196,35 +321,61 @@ stays as built.
 What is left
 ------------
 
-After these changes the total is 24.93 pJ against 20 pJ. What remains, from
-the After run, is the following.
+The tree as it stands gives 24.28 pJ against 20 pJ in the run of 11:22 to
+11:29. shift_add has since taken the plate and wire loads of its extraction,
+and the run of 11:50 to 11:58 gives 24.79 pJ on the same sar_ctrl and read
+front end: the comparator rose from 3.54 to 3.97 pJ and VREF from 5.34 to
+5.45 pJ. What remains of the total, from that run, is the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - pJ
-     - Where it goes (estimated from the circuit)
+     - Where it goes
    * - sar_ctrl
-     - 7.32
-     - the output drivers with the loads of the switch controls, CLKC's six
-       pulses, the counter and the delay cells
+     - 6.68
+     - the clocking of the seven counter and follower flops, the clock gate,
+       CLKC's six pulses, and the TRK, TRKB and RDEN loads
    * - read front end
      - 6.90
-     - rwl_bias 5.93 in the rwl_droop bench at tt, about 2 of it the boost,
-       the rest the wordline charge and the static bias of 4.5 uA
+     - the boost units of rwl_bias (4.2), of which about 1 pC of wordline
+       charge is needed and the rest is their standing load current and the
+       turn-on kick, then the 4.5 uA of static bias and the row drivers
    * - VREF
-     - 5.34
-     - the bitline swing, and the cell current through the precharge devices
-       while the wordlines and the precharge overlap for half a cycle
+     - 5.45
+     - the charge the cells take off the five bitlines, and the precharge
    * - comparator
-     - 3.58
-     - the comparator, under revision
+     - 3.97
+     - about 0.65 pJ a decision, most of it in the reset phase after each
    * - shift-add switch drivers
-     - 1.33
+     - 1.32
      - the plate switches' control inverters
 
-Closing the gap needs work beyond these three cuts. The largest items are
-the comparator against its budget of 1 pJ, the precharge overlap in VREF,
-which the conversion sequence fixes, and a boost switch that does not kick
-the follower's gate.
+Every further cut that we can see needs a change in a drawn or locked leaf.
+The expected savings below are read off the probe run of 11:01 to 11:07.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Leaf
+     - Expected saving (pJ)
+   * - Boost units without their switched loads, with the always-on unit
+       kept as the reference, so that the boost draws only the wordline
+       charge
+     - rwl_bias
+     - about 1.5 (25 uA for 40 ns)
+   * - A boost switch that leaves the units' drains at VDD (a switch in the
+       sources, or a dummy that cancels the gate-drain kick), after which the
+       boost can start at RDEN rising
+     - rwl_bias
+     - 0.5 to 0.9 (the 1.15 pJ drawn from the START edge to RDEN rising)
+   * - A comparator nearer its budget of 1 pJ
+     - comparator
+     - up to 3
+
+With the first two, the total would be about 22.5 pJ, so the comparator's
+budget has to be met as well before the row is. Neither rwl_bias change may
+leave V_RWL more sensitive to the supply, so each needs the rwl_droop bench
+at the three corners and the ripple bench before it is taken.

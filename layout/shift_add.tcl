@@ -37,6 +37,7 @@ proc mcon {x y} {
     later mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+
 # capacitor groups: bottom net, top net, units, bitline
 set groups {
     C0 {CB0 CT0 4 0}   C1 {CB1 CT1 8 1}   C2 {CB2 CT2 16 2}  C3 {CB3 CT3 32 3}
@@ -44,95 +45,58 @@ set groups {
     b0 {DB0 DT0 1 R}   pad0 {RBL0 PT0 28 0} pad1 {RBL1 PT1 24 1}
     pad2 {RBL2 PT2 16 2} padR {RBLR PTR 1 R}
 }
-dict for {g spec} $groups {
-    lassign $spec bottom top n bitline
-    set lineUnits([expr {$bitline eq "R" ? "top" : "bottom"}],$bottom) $n
-    set lineUnits(top,$top) $n
-}
 proc bottomNet {g} { lindex [dict get $::groups $g] 0 }
 proc topNet {g} { lindex [dict get $::groups $g] 1 }
 proc units {g} { lindex [dict get $::groups $g] 2 }
-proc replica {g} { expr {[lindex [dict get $::groups $g] 3] eq "R"} }
 
-# array pitch and unit plates; the column pitch follows from the tracks
-set rowPitch 4.6
-set cols 20
-set rows 8
-proc x0 {c} { expr {$c * $::colPitch} }
-proc y0 {r} { expr {$r * $::rowPitch} }
-
-# Placement in blocks of two rows, top block first. A block is a run of two
-# units of one group with their plates linked, and one track for each plate.
-# Every block has a point-symmetric twin at (19 - c, 3 - k). The two blocks
-# marked s hold single units instead: b1 and b0 in column 9, pr and b1 in
-# column 10. Small groups take the middle columns so that their collector
-# lines stay short, and no column holds one group in two blocks one above the
-# other.
-set placement {
-    c3 c3 c3 p1 p1 p1 b4 c2 b4 c1 c0 b3 b4 b4 p2 p0 c3 c3 p0 p0
-    p0 p0 p0 c3 p0 p2 c2 p2 b3 b2 s  c1 c2 p2 c2 p1 p1 p1 c3 c3
-    c3 c3 p1 p1 p1 c2 p2 c2 c1 s  b2 b3 p2 c2 p2 p0 c3 p0 p0 p0
-    p0 p0 c3 c3 p0 p2 b4 b4 b3 c0 c1 b4 c2 b4 p1 p1 p1 c3 c3 c3
+# Floorplan. Every bitline owns a slice of the array, 32 units in parts of
+# 1, 1, 2, 4, 8 and 16 units, which is how the DAC divides. Every slice is
+# drawn the same way, so that each column capacitor has exactly the plates,
+# switches and wiring of the DAC part of its size, and each bitline the same
+# load. A part sits in columns of two units, and its switches sit straight
+# below (bottom plates) and above (top plates) its own columns. The replica
+# slice sits next to the control cells, so that the DAC's select lines stay
+# short.
+set slices {
+    RBLR {padR 1 b0 1 b1 2 b2 4 b3 8 b4 16}
+    RBL3 {C3 1 C3 1 C3 2 C3 4 C3 8 C3 16}
+    RBL2 {pad2 1 pad2 1 pad2 2 pad2 4 pad2 8 C2 16}
+    RBL1 {pad1 1 pad1 1 pad1 2 pad1 4 C1 8 pad1 16}
+    RBL0 {pad0 1 pad0 1 pad0 2 C0 4 pad0 8 pad0 16}
 }
-set codes {c0 C0 c1 C1 c2 C2 c3 C3 b1 b1 b2 b2 b3 b3 b4 b4 p0 pad0 p1 pad1 p2 pad2}
-set singles {9,2 b1 9,3 b0 10,4 padR 10,5 b1}
-set i 0
-foreach code $placement {
-    set c [expr {$i % $cols}]
-    set k [expr {$rows / 2 - 1 - $i / $cols}]
-    set twin [lindex $placement [expr {$k * $cols + $cols - 1 - $c}]]
-    if {$code ne $twin} { error "placement is not point-symmetric at column $c, block $k" }
-    set r [expr {2 * $k}]
-    if {$code eq "s"} {
-        foreach row [list $r [expr {$r + 1}]] {
-            lappend runs [list $c $row $row [dict get $singles $c,$row]]
+set pitch 4.6
+proc x0 {c} { expr {$c * $::pitch} }
+proc y0 {r} { expr {$r * $::pitch} }
+
+# A column holds two units, lower then upper, each as {bottom top}. A part of
+# one unit is topped by a dummy on its own top plate, which its top strap
+# runs through. The column left empty after the replica slice carries the
+# spines of the lines that switch while the DAC's plates float (XFER, RSTS,
+# the bitline restore), so that those lines start right of the DAC and never
+# pass its plates.
+set c 0
+set parts {}
+dict for {bitline spec} $slices {
+    foreach {g n} $spec {
+        set first $c
+        set unit [list [bottomNet $g] [topNet $g]]
+        if {$n == 1} {
+            set column($c) [list $unit [list [topNet $g] [topNet $g]]]
+            incr c
+        } else {
+            for {set i 0} {$i < $n / 2} {incr i} {
+                set column($c) [list $unit $unit]
+                incr c
+            }
         }
-    } else {
-        lappend runs [list $c $r [expr {$r + 1}] [dict get $codes $code]]
+        lappend parts [list $bitline $g $n $first [expr {$c - 1}]]
     }
-    incr i
-}
-
-# Tracks. A column's runs send their bottom plates down on metal3 tracks to
-# the right of the column and their top plates up on metal4 tracks to the
-# left, except the replica bitline's runs (DAC and pad), whose bottom plates go
-# up on metal4 as well, so that nothing of the replica bitline, which swings in
-# every window, shares a collector or a data line with the column bitlines.
-# Tracks sit further from their column the higher (down) or lower (up) their
-# stub, so that no stub crosses a track of its own layer.
-foreach run $runs {
-    lassign $run c low high g
-    if {![replica $g]} {
-        lappend down($c) [list [y0 $low] $run]
-    }
-    lappend up($c) [list [expr {[y0 $high] + 1.55}] top $run]
-    if {[replica $g]} {
-        lappend up($c) [list [expr {[y0 $low] + 0.45}] bottom $run]
+    if {$bitline eq "RBLR"} {
+        set gap $c
+        incr c
     }
 }
-set colPitch 0
-for {set c 0} {$c <= $cols} {incr c} {
-    set n3 [expr {[info exists down([expr {$c - 1}])] ? [llength $down([expr {$c - 1}])] : 1}]
-    set n4 [expr {[info exists up($c)] ? [llength $up($c)] : 1}]
-    set colPitch [expr {max($colPitch, 6.6 + 1.3 * ($n3 - 1) + 1.0 * ($n4 - 1))}]
-}
-set colPitch [expr {ceil($colPitch * 10) / 10.0}]
-proc downTrack {c index} { expr {[x0 $c] + 4.6 + 1.3 * $index} }
-proc upTrack {c index} { expr {[x0 $c] - 0.3 - 1.0 * $index} }
-foreach c [array names down] {
-    set index 0
-    foreach entry [lsort -real -index 0 $down($c)] {
-        dict set downIndex [lindex $entry 1] $index
-        incr index
-    }
-}
-foreach c [array names up] {
-    set index 0
-    foreach entry [lsort -real -decreasing -index 0 $up($c)] {
-        dict set upIndex [lrange $entry 1 2] $index
-        incr index
-    }
-}
+set cols $c
 
 proc plate {c r} {
     set x [x0 $c]
@@ -143,86 +107,89 @@ proc plate {c r} {
     later mimcc [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 3.0}] [expr {$y + 3.0}]
 }
 
-# A dummy's plates are shorted on its right, where the ring's metal joins.
-proc dummy {c r} {
+# A dummy's plates are shorted through a via3 on a tab, placed on a side
+# with no unrelated capacitor within 1.34 um (capm.11). A dummy with no tab
+# is shorted through its links.
+proc dummy {c r side} {
     plate $c $r
     set x [x0 $c]
     set y [y0 $r]
-    set tab [expr {($c < 0 || $c >= $::cols) ? 4.9 : 4.2}]
-    rect m3 [expr {$x + 3.4}] [expr {$y + 1.3}] [expr {$x + $tab}] [expr {$y + 2.1}]
-    rect m4 [expr {$x + 3.005}] [expr {$y + 1.3}] [expr {$x + 4.2}] [expr {$y + 2.1}]
-    later via3 [expr {$x + 3.64}] [expr {$y + 1.54}] [expr {$x + 3.96}] [expr {$y + 1.86}]
-}
-
-# collector line heights and reach, filled in below
-set collector [dict create]
-proc reach {key x} {
-    dict lappend ::collector $key $x
-}
-
-# capacitor array
-for {set c -1} {$c <= $cols} {incr c} {
-    for {set r -1} {$r <= $rows} {incr r} {
-        if {$c < 0 || $c >= $cols || $r < 0 || $r >= $rows} {
-            dummy $c $r
-        } else {
-            plate $c $r
+    switch -- $side {
+        left {
+            rect m3 [expr {$x - 0.8}] [expr {$y + 1.3}] $x [expr {$y + 2.1}]
+            rect m4 [expr {$x - 0.8}] [expr {$y + 1.3}] [expr {$x + 0.395}] [expr {$y + 2.1}]
+            later via3 [expr {$x - 0.56}] [expr {$y + 1.54}] [expr {$x - 0.24}] [expr {$y + 1.86}]
+        }
+        right {
+            rect m3 [expr {$x + 3.4}] [expr {$y + 1.3}] [expr {$x + 4.2}] [expr {$y + 2.1}]
+            rect m4 [expr {$x + 3.005}] [expr {$y + 1.3}] [expr {$x + 4.2}] [expr {$y + 2.1}]
+            later via3 [expr {$x + 3.64}] [expr {$y + 1.54}] [expr {$x + 3.96}] [expr {$y + 1.86}]
+        }
+        above {
+            rect m3 [expr {$x + 1.3}] [expr {$y + 3.4}] [expr {$x + 2.1}] [expr {$y + 4.2}]
+            later via3 [expr {$x + 1.54}] [expr {$y + 3.64}] [expr {$x + 1.86}] [expr {$y + 3.96}]
+        }
+        below {
+            rect m4 [expr {$x + 1.3}] [expr {$y - 0.8}] [expr {$x + 2.1}] [expr {$y + 0.395}]
+            later via3 [expr {$x + 1.54}] [expr {$y - 0.56}] [expr {$x + 1.86}] [expr {$y - 0.24}]
         }
     }
 }
 
-# dummy ring: metal4 along the bottom, metal3 along the top and sides
-for {set c -1} {$c < $cols} {incr c} {
-    set y [y0 -1]
-    rect m4 [expr {[x0 $c] + 3.0}] [expr {$y + 1.55}] [expr {[x0 [expr {$c + 1}]] + 0.6}] [expr {$y + 1.85}]
-    set y [y0 $rows]
-    rect m3 [expr {[x0 $c] + 3.4}] [expr {$y + 1.55}] [expr {[x0 [expr {$c + 1}]] + 0.2}] [expr {$y + 1.85}]
-}
-foreach c [list -1 $cols] {
-    rect m3 [expr {[x0 $c] + 4.6}] [expr {[y0 -1] + 1.3}] [expr {[x0 $c] + 4.9}] [expr {[y0 $rows] + 2.1}]
+# Links between rows r and r + 1 of a column. The bottom link sits on the
+# left and the top link on the right, so the two plates overlap nowhere
+# outside the unit.
+proc link {c r bottom top} {
+    set x [x0 $c]
+    if {$bottom} {
+        rect m3 [expr {$x + 0.3}] [expr {[y0 $r] + 3.4}] [expr {$x + 1.1}] [y0 [expr {$r + 1}]]
+    }
+    if {$top} {
+        rect m4 [expr {$x + 2.3}] [expr {[y0 $r] + 3.0}] [expr {$x + 3.0}] [expr {[y0 [expr {$r + 1}]] + 0.4}]
+    }
 }
 
-# run links and stubs
-foreach run $runs {
-    lassign $run c low high g
-    set x [x0 $c]
-    if {$high > $low} {
-        rect m3 [expr {$x + 1.2}] [expr {[y0 $low] + 3.4}] [expr {$x + 2.2}] [y0 $high]
-        rect m4 [expr {$x + 1.2}] [expr {[y0 $low] + 3.0}] [expr {$x + 2.2}] [expr {[y0 $high] + 0.4}]
-    }
-    set xt [upTrack $c [dict get $upIndex [list top $run]]]
-    set y [y0 $high]
-    rect m4 $xt [expr {$y + 1.55}] [expr {$x + 0.4}] [expr {$y + 1.85}]
-    reach top:[topNet $g] [expr {$xt + 0.15}]
-    set y [y0 $low]
-    if {[replica $g]} {
-        set xb [upTrack $c [dict get $upIndex [list bottom $run]]]
-        rect m3 [expr {$x - 0.65}] [expr {$y + 0.35}] $x [expr {$y + 0.95}]
-        via3 [expr {$x - 0.45}] [expr {$y + 0.65}]
-        rect m4 $xb [expr {$y + 0.5}] [expr {$x - 0.25}] [expr {$y + 0.8}]
-        reach top:[bottomNet $g] [expr {$xb + 0.15}]
-    } else {
-        set xb [downTrack $c [dict get $downIndex $run]]
-        rect m3 [expr {$x + 3.4}] [expr {$y + 1.55}] [expr {$xb + 0.3}] [expr {$y + 1.85}]
-        reach bottom:[bottomNet $g] [expr {$xb + 0.15}]
+# Array with its dummy ring. A ring unit above or below a column is shorted
+# onto the plate that passes through it, the top plate going up and the
+# bottom plate going down; the ring's side columns are on VSS.
+for {set c -1} {$c <= $cols} {incr c} {
+    for {set r -1} {$r <= 2} {incr r} {
+        if {$c < 0 || $c >= $cols} {
+            dummy $c $r [expr {$c < 0 ? "left" : "right"}]
+            if {$r < 2} { link $c $r 1 1 }
+            continue
+        }
+        if {![info exists column($c)]} { continue }
+        lassign $column($c) lower upper
+        switch -- $r {
+            -1 { dummy $c $r below; link $c $r 1 0 }
+            0 {
+                plate $c $r
+                link $c $r [expr {[lindex $lower 0] eq [lindex $upper 0]}] [expr {[lindex $lower 1] eq [lindex $upper 1]}]
+            }
+            1 {
+                if {[lindex $upper 0] eq [lindex $upper 1]} { dummy $c $r none; link $c $r 1 1 } else { plate $c $r; link $c $r 0 1 }
+            }
+            2 { dummy $c $r above }
+        }
     }
 }
 
 # Switch banks. A bank is drawn in its own frame (u along x, v from its outer
 # edge towards the array): NMOS gate lines, data lines, NMOS row, PMOS row,
-# plate buses, PMOS gate lines, collector lines. Every source or drain region
-# has a metal1 strap through both rows, on to a data line or a plate bus, so
-# that plate and data straps run side by side only across the two rows. Gate
+# two plate bus tracks, PMOS gate lines. Every source or drain region has a
+# metal1 strap through both rows, on to a data line or a plate bus. Gate
 # stubs cross the data lines and no data strap crosses a gate line, so that a
-# gate couples to SUMP and SUMN alike. S marks a VSS shield.
-set collectorOrder(bottom) {S CB3 S RBL0 S CB0 S RBL1 S CB1 S RBL2 S CB2 S}
-set collectorOrder(top) {S RBLR S DB0 S DB1 S DB2 S DB3 S DB4 S CT3 S PT0 S CT0 S PT1 S CT1 S PT2 S CT2 S DT4 S DT3 S DT2 S DT1 S DT0 S PTR S}
-set dataLines(bottom) {S VREF S RBL3 S RBL2 S RBL1 S RBL0 S SUMN S SUMP S}
-set dataLines(top) {S RBLR S VREF S SUMN S SUMP S}
-set enLines(bottom) {TRKB XFER_ON VSS}
-set enbLines(bottom) {VDD TRKB_N XFER_OFF RESTORE_N}
-set enLines(top) {TRK TRKB XFER_ON RSTS DP0 DP1 DP2 DP3 DP4 DN0 DN1 DN2 DN3 DN4 VSS}
-set enbLines(top) {VDD TRK_N TRKB_N XFER_OFF RESTORE_N RSTS_N DP0_N DP1_N DP2_N DP3_N DP4_N DN0_N DN1_N DN2_N DN3_N DN4_N}
+# gate couples to SUMP and SUMN alike. Each plate net has one bus, on one of
+# two tracks, so that a net's bus may pass its neighbour's. The bitlines
+# share two data tracks in the same way. S marks a VSS shield.
+set dataLines(bottom) {RBLA RBLB VREF S SUMN S SUMP S}
+set dataLines(top) {VREF S SUMN S SUMP S}
+set enLines(bottom) {TRKB XFER_ON DP0 DP1 DP2 DP3 DP4 DN0 DN1 DN2 DN3 DN4 VSS}
+set enbLines(bottom) {VDD TRKB_N XFER_OFF RESTORE_N DP0_N DP1_N DP2_N DP3_N DP4_N DN0_N DN1_N DN2_N DN3_N DN4_N}
+set enLines(top) {TRK XFER_ON RSTS DP0 DP1 DP2 DP3 DP4 DN0 DN1 DN2 DN3 DN4 VSS}
+set enbLines(top) {VDD TRK_N XFER_OFF RSTS_N DP0_N DP1_N DP2_N DP3_N DP4_N DN0_N DN1_N DN2_N DN3_N DN4_N}
+set dataTrack {RBLR RBLA RBL3 RBLB RBL2 RBLA RBL1 RBLB RBL0 RBLA}
 
 proc frame {bank} {
     set v 0.6
@@ -232,30 +199,29 @@ proc frame {bank} {
     }
     set v [expr {$v - 0.46 + 0.8}]
     foreach net $::dataLines($bank) {
-        if {$net eq "S"} { lappend ::shields($bank,data) $v } else { dict set ::lineV($bank) data:$net $v }
+        if {$net eq "S"} { lappend ::shields($bank) $v } else { dict set ::lineV($bank) data:$net $v }
         set v [expr {$v + 0.8}]
     }
     set nBase [expr {$v - 0.8 + 1.3}]
     set pTop [expr {$nBase + 2.1}]
     dict set ::lineV($bank) nBase $nBase
     dict set ::lineV($bank) pTop $pTop
-    dict set ::lineV($bank) plateBus [expr {$pTop + 1.0}]
-    set v [expr {$pTop + 1.6}]
+    dict set ::lineV($bank) busA [expr {$pTop + 1.0}]
+    dict set ::lineV($bank) busB [expr {$pTop + 1.8}]
+    set v [expr {$pTop + 2.4}]
     foreach net $::enbLines($bank) {
         dict set ::lineV($bank) gate:$net $v
         set v [expr {$v + 0.46}]
     }
-    set v [expr {$v - 0.46 + 1.2}]
-    foreach net $::collectorOrder($bank) {
-        if {$net eq "S"} { lappend ::shields($bank,collector) $v } else { dict set ::lineV($bank) collector:$net $v }
-        set v [expr {$v + 0.8}]
-    }
-    dict set ::lineV($bank) top [expr {$v - 0.8 + 0.3}]
+    dict set ::lineV($bank) top [expr {$v - 0.46 + 0.6}]
 }
 frame bottom
 frame top
+foreach {net track} $dataTrack {
+    dict set lineV(bottom) data:$net [dict get $lineV(bottom) data:$track]
+}
 set bankBase(bottom) [expr {[y0 -1] - 1.6 - [dict get $lineV(bottom) top]}]
-set bankBase(top) [expr {[y0 $rows] + 3.4 + 1.6 + [dict get $lineV(top) top]}]
+set bankBase(top) [expr {[y0 2] + 3.4 + 1.6 + [dict get $lineV(top) top]}]
 set bankSign(bottom) 1
 set bankSign(top) -1
 proc lineY {bank key} {
@@ -344,10 +310,9 @@ proc taps {bank u0} {
 
 # One switch of a bank, both rows. Regions alternate between the data net, at
 # both ends, and the plate net, so that every plate region is shared by two
-# fingers whatever the switch's size. Plate straps end on a short bus above
-# the PMOS row, shared by the group's switches on that side. One strap of each
-# dummy group ties its plate bus to its data line. A restore switch has no
-# NMOS row, and both its nets are data lines.
+# fingers whatever the switch's size. Plate straps end on their net's bus
+# above the PMOS row. One strap of each pad part ties its bus to its data
+# line. A restore switch has no NMOS row, and both its nets are data lines.
 proc segment {bank u0 kind fingers plate data en enb mode tap} {
     lassign $::device($kind) wn ln wp lp ntype ptype
     set lmax [expr {max($ln, $lp)}]
@@ -366,25 +331,27 @@ proc segment {bank u0 kind fingers plate data en enb mode tap} {
     for {set i 0} {$i <= $fingers} {incr i} {
         set ur [expr {$uf + 0.14 + $i * $pitch}]
         if {$i % 2 == 1 && $mode ne "data"} {
-            set ends [list plateBus]
+            set ends [list $::busTrack]
         } elseif {$i % 2 == 1} {
             set ends [list data:$plate]
         } else {
             set ends [list data:$data]
         }
-        if {$mode eq "dummy" && $i == 0 && $kind eq "tgate"} { lappend ends plateBus }
+        if {$mode eq "dummy" && $i == 0 && $kind eq "tgate"} { lappend ends $::busTrack }
         set low [expr {$wn > 0 ? $nBase : $pTop - $wp}]
         set high $pTop
         foreach key $ends {
             set v [dict get $::lineV($bank) $key]
             bvia1 $bank $ur $v
-            if {$key eq "plateBus"} {
+            if {$key eq $::busTrack} {
                 lappend ::busStraps($::busKey) $ur
                 set high [expr {$v + 0.16}]
             } elseif {$key in {data:SUMP data:SUMN}} {
+                lappend ::dataStraps($bank,[string range $key 5 end]) $ur
                 set low [expr {min($low, [dict get $::lineV($bank) data:SUMP] - 0.16,
                     [dict get $::lineV($bank) data:SUMN] - 0.16)}]
             } else {
+                lappend ::dataStraps($bank,[string range $key 5 end]) $ur
                 set low [expr {min($low, $v - 0.16)}]
             }
         }
@@ -397,14 +364,15 @@ proc gateReach {bank net u} {
     if {![info exists ::gateEnd($bank,$net)] || $::gateEnd($bank,$net) < $u} {
         set ::gateEnd($bank,$net) $u
     }
+    if {![info exists ::gateStart($bank,$net)] || $::gateStart($bank,$net) > $u - 1.0} {
+        set ::gateStart($bank,$net) [expr {$u - 1.0}]
+    }
 }
 
-# Switches on a group's plates: kind, units, plate net, data net, gate, gate
-# bar, mode. A group's tracking switch sits between its SUMP and SUMN
-# switches, so that its gate couples to both alike. The replica bitline's
-# bottom plates are switched in the top bank.
-proc bottomPlateSwitches {g} {
-    set n [units $g]
+# Switches on the plates of n units of a group: kind, units, plate net, data
+# net, gate, gate bar, mode. A group's tracking switch sits between its SUMP
+# and SUMN switches, so that its gate couples to both alike.
+proc bottomPlateSwitches {g n} {
     set plate [bottomNet $g]
     set on {XFER_ON XFER_OFF}
     set off {VSS VDD}
@@ -431,8 +399,7 @@ proc bottomPlateSwitches {g} {
         }
     }
 }
-proc topPlateSwitches {g} {
-    set n [units $g]
+proc topPlateSwitches {g n} {
     set plate [topNet $g]
     set on {XFER_ON XFER_OFF}
     set off {VSS VDD}
@@ -458,186 +425,120 @@ proc topPlateSwitches {g} {
         }
     }
 }
-proc bankSwitches {bank g} {
-    if {$bank eq "top"} {
-        set specs [topPlateSwitches $g]
-        if {[replica $g]} { set specs [concat $specs [bottomPlateSwitches $g]] }
-        return $specs
-    }
-    expr {[replica $g] ? {} : [bottomPlateSwitches $g]}
+
+# Bank placement. Each part's switches are centred under its own columns and
+# pushed right where the part before them ran long, and each slice ends with
+# its bitline's restore switch. Every plate then reaches its bus through one
+# short drop a column. A switch's gate stub sits at its right end, beside the
+# next switch's first data strap, so every other part is drawn in reverse
+# order and the tracking switches' stubs face SUMP and SUMN alike.
+proc bankSwitches {bank g n} {
+    if {$bank eq "top"} { return [topPlateSwitches $g $n] }
+    bottomPlateSwitches $g $n
 }
 
-# Each bank is centred on its tracks. Its middle holds the single-unit
-# groups and b1; every other switch is split into two halves placed
-# mirror-wise, the smallest groups nearest the middle.
-foreach key [dict keys $collector] {
-    lassign [split $key :] bank net
-    foreach x [dict get $collector $key] { lappend trackX($bank) $x }
+# A switch gets a tap where its far end would lie more than 14 um from the
+# last one, which keeps every diffusion within 15 um of a tap with far fewer
+# taps in the replica slice's run of small switches.
+proc placeSwitch {bank u spec} {
+    set width [segmentWidth [lindex $spec 0] [lindex $spec 1] 0]
+    set tap [expr {$::lastTap($bank) eq "" || $u + $width - $::lastTap($bank) > 14}]
+    if {$tap} { set ::lastTap($bank) $u }
+    segment $bank $u {*}$spec $tap
 }
-foreach bank {bottom top} {
-    set xs [lsort -real $trackX($bank)]
-    set centre($bank) [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
-}
-set outward(bottom) {C0 C1 pad2 C2 pad1 pad0 C3}
-set outward(top) {C0 b2 b3 C1 b4 C2 pad2 pad1 C3 pad0}
-
-# A group's first switch carries taps, and so does every switch of four
-# fingers or more, to keep each diffusion within 15 um of a tap.
-foreach bank {bottom top} {
-    set middle {}
-    foreach g {padR b0 b1} {
-        set tap 1
-        foreach spec [bankSwitches $bank $g] { lappend middle [concat $spec $tap]; set tap 0 }
+proc switchesWidth {bank u specs} {
+    set last $::lastTap($bank)
+    foreach spec $specs {
+        set width [segmentWidth [lindex $spec 0] [lindex $spec 1] 0]
+        if {$last eq "" || $u + $width - $last > 14} {
+            set last $u
+            set width [expr {$width + 0.71}]
+        }
+        set u [expr {$u + $width}]
     }
-    set halves {}
-    foreach g $outward($bank) {
-        set tap 1
-        foreach spec [bankSwitches $bank $g] {
-            set n [expr {[lindex $spec 1] / 2}]
-            lset spec 1 $n
-            lappend halves [concat $spec [expr {$tap || $n >= 4}]]
-            set tap 0
+    return $u
+}
+
+
+foreach bank {bottom top} {
+    set cursor [x0 -1]
+    set bankStart($bank) $cursor
+    set lastTap($bank) ""
+    set index 0
+    foreach part $parts {
+        lassign $part bitline g n first last
+        set specs [bankSwitches $bank $g $n]
+        if {[incr ordinal($bank,$bitline)] % 2 == 0} { set specs [lreverse $specs] }
+        set centre [expr {([x0 $first] + [x0 $last] + 3.4) / 2}]
+        set u [expr {max($cursor, $centre - ([switchesWidth $bank $cursor $specs] - $cursor) / 2)}]
+        set net [expr {$bank eq "top" ? [topNet $g] : [bottomNet $g]}]
+        set busKey $bank,$net
+        if {![info exists busTrackOf($busKey)]} {
+            set busTrackOf($busKey) [expr {$index % 2 ? "busB" : "busA"}]
+            incr index
+        }
+        set busTrack $busTrackOf($busKey)
+        lappend busCols($busKey) $first $last
+        foreach spec $specs {
+            set u [placeSwitch $bank $u $spec]
+        }
+        set cursor $u
+        if {$bank eq "bottom" && $last == [lindex [lsearch -index 0 -inline -all $parts $bitline] end 4]} {
+            set cursor [placeSwitch $bank $cursor [list restore 2 $bitline VREF {} RESTORE_N data]]
         }
     }
     if {$bank eq "top"} {
-        lappend halves {sum_switch 4 SUMP VREF RSTS RSTS_N data 1} {sum_switch 4 SUMN VREF RSTS RSTS_N data 0}
+        foreach net {SUMP SUMN} {
+            set cursor [placeSwitch $bank $cursor [list sum_switch 8 $net VREF RSTS RSTS_N data]]
+        }
     }
-
-    set width 0
-    foreach spec $middle {
-        set width [expr {$width + [segmentWidth [lindex $spec 0] [lindex $spec 1] [lindex $spec 7]]}]
-    }
-    set u [expr {$centre($bank) - $width / 2}]
-    foreach spec $middle {
-        set busKey $bank,[lindex $spec 2],middle
-        set u [segment $bank $u {*}$spec]
-    }
-    set offset [expr {$width / 2}]
-    foreach spec $halves {
-        set w [segmentWidth [lindex $spec 0] [lindex $spec 1] [lindex $spec 7]]
-        set busKey $bank,[lindex $spec 2],right
-        segment $bank [expr {$centre($bank) + $offset}] {*}$spec
-        set busKey $bank,[lindex $spec 2],left
-        segment $bank [expr {$centre($bank) - $offset - $w}] {*}$spec
-        set offset [expr {$offset + $w}]
-    }
-    set bankEdge($bank) [expr {$centre($bank) + $offset}]
-
-    # bitline restore switches, left of the bank
-    set restore [expr {$bank eq "top" ? {RBLR} : {RBL3 RBL2 RBL1 RBL0}}]
-    set u [expr {$centre($bank) - $offset - [llength $restore] * [segmentWidth restore 2 0] - 0.71}]
-    set bankStart($bank) $u
-    set tap 1
-    foreach net $restore {
-        set u [segment $bank $u restore 2 $net VREF {} RESTORE_N data $tap]
-        set tap 0
-    }
+    set bankEdge($bank) $cursor
     set pTop [dict get $lineV($bank) pTop]
     brect $bank nwell [expr {$bankStart($bank) - 0.5}] [expr {$pTop - 1.02}] \
-        [expr {$centre($bank) + $offset + 0.5}] [expr {$pTop + 0.35}]
+        [expr {$bankEdge($bank) + 0.5}] [expr {$pTop + 0.35}]
 }
 
-# Plate buses, each with one riser for every two units on that side, spread
-# along the bus.
+# Plate buses, one a net, and the drops from the columns: bottom plates down
+# on metal3, top plates up on metal4.
 foreach key [array names busStraps] {
-    lassign [split $key ,] bank net side
-    set xs [lsort -real $busStraps($key)]
-    set v [dict get $lineV($bank) plateBus]
-    brect $bank m2 [expr {[lindex $xs 0] - 0.16}] [expr {$v - 0.16}] [expr {[lindex $xs end] + 0.16}] [expr {$v + 0.16}]
-    set units $lineUnits($bank,$net)
-    if {$side ne "middle"} { set units [expr {$units / 2}] }
-    set count [expr {max(1, $units / 2)}]
-    set line [dict get $lineV($bank) collector:$net]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [lindex $xs [expr {int(($i + 0.5) * [llength $xs] / $count)}]]
-        brect $bank m1 [expr {$x - 0.115}] $v [expr {$x + 0.115}] [expr {$line + 0.16}]
-        bvia1 $bank $x $line
-        reach $bank:$net $x
-    }
-}
-
-# Collector lines. Each reaches symmetrically about its bank's centre, as far
-# as its outermost track or riser and at least in proportion to its units at
-# the rate of the pads and column 3, whose tracks reach the array's edge. The
-# first line of each bitline is then lengthened so that every bitline carries
-# the same length of them.
-foreach key [dict keys $collector] {
-    lassign [split $key :] bank net
-    set half 0
-    foreach x [dict get $collector $key] {
-        set half [expr {max($half, abs($x - $centre($bank)))}]
-    }
-    set halfLength($bank,$net) [expr {$half + 0.5}]
-}
-foreach bank {bottom top} {
-    set perUnit 0
-    foreach key [array names halfLength $bank,*] {
-        if {$lineUnits($key) >= 24} {
-            set perUnit [expr {max($perUnit, $halfLength($key) / $lineUnits($key))}]
+    lassign [split $key ,] bank net
+    set y [lineY $bank $busTrackOf($key)]
+    set xs $busStraps($key)
+    foreach {first last} $busCols($key) {
+        for {set c $first} {$c <= $last} {incr c} {
+            set x [expr {[x0 $c] + 1.7}]
+            lappend xs $x
+            if {$bank eq "bottom"} {
+                rect m3 [expr {$x - 0.17}] [expr {$y - 0.3}] [expr {$x + 0.17}] [expr {[y0 -1] + 0.5}]
+                via2 $x $y
+            } else {
+                rect m4 [expr {$x - 0.2}] [expr {[y0 2] + 2.9}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                via3 $x $y
+                via2 $x $y
+            }
         }
     }
-    foreach key [array names halfLength $bank,*] {
-        set halfLength($key) [expr {max($halfLength($key), $perUnit * $lineUnits($key))}]
+    set xs [lsort -real $xs]
+    set left [expr {[lindex $xs 0] - 0.2}]
+    set right [expr {[lindex $xs end] + 0.2}]
+    lappend busSpans($bank,$busTrackOf($key)) [list $left $right $net]
+    rect m2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+}
+foreach key [array names busSpans] {
+    set end -1e9
+    foreach span [lsort -real -index 0 $busSpans($key)] {
+        lassign $span left right net
+        if {$left < $end + 0.3} { error "bus $net overlaps another on $key" }
+        set end $right
     }
-}
-set bitlines {0 {RBL0 CB0} 1 {RBL1 CB1} 2 {RBL2 CB2} 3 {CB3} R {DB4 DB3 DB2 DB1 DB0 RBLR}}
-set longest 0
-dict for {b nets} $bitlines {
-    set bank [expr {$b eq "R" ? "top" : "bottom"}]
-    set total($b) 0
-    foreach net $nets { set total($b) [expr {$total($b) + $halfLength($bank,$net)}] }
-    set longest [expr {max($longest, $total($b))}]
-}
-dict for {b nets} $bitlines {
-    set bank [expr {$b eq "R" ? "top" : "bottom"}]
-    set net [lindex $nets 0]
-    set halfLength($bank,$net) [expr {$halfLength($bank,$net) + $longest - $total($b)}]
-}
-foreach bank {bottom top} {
-    foreach net [lsearch -all -inline -not $collectorOrder($bank) S] {
-        set y [lineY $bank collector:$net]
-        set h $halfLength($bank,$net)
-        rect m2 [expr {$centre($bank) - $h}] [expr {$y - 0.16}] [expr {$centre($bank) + $h}] [expr {$y + 0.16}]
-    }
-}
-
-# Tracks down to the bottom lines and up to the top lines. Between two bottom
-# tracks runs a VSS shield, from the collector's first shield up to just under
-# the next stub.
-foreach run $runs {
-    lassign $run c low high g
-    foreach {side net y} [list top [topNet $g] [y0 $high] bottom [bottomNet $g] [y0 $low]] {
-        if {$side eq "bottom" && ![replica $g]} {
-            set index [dict get $downIndex $run]
-            set x [downTrack $c $index]
-            set line [lineY bottom collector:$net]
-            rect m3 $x [expr {$line - 0.3}] [expr {$x + 0.3}] [expr {$y + 1.85}]
-            via2 [expr {$x + 0.15}] $line
-            set stubY($c,$index) [expr {$y + 1.55}]
-        } else {
-            set x [upTrack $c [dict get $upIndex [list $side $run]]]
-            set line [lineY top collector:$net]
-            set foot [expr {$side eq "top" ? $y + 1.55 : $y + 0.5}]
-            rect m4 $x $foot [expr {$x + 0.3}] [expr {$line + 0.2}]
-            via2 [expr {$x + 0.15}] $line
-            via3 [expr {$x + 0.15}] $line
-        }
-    }
-}
-set shieldFoot [bankY bottom [lindex $shields(bottom,collector) 0]]
-foreach key [array names stubY] {
-    lassign [split $key ,] c index
-    if {$index == 0} { continue }
-    set x [expr {[downTrack $c [expr {$index - 1}]] + 0.65}]
-    rect m3 $x [expr {$shieldFoot - 0.3}] [expr {$x + 0.3}] [expr {$stubY($key) - 0.6}]
-    via2 [expr {$x + 0.15}] $shieldFoot
 }
 
 # Control cells, rows flipped in turn to share their rails. Pins reach the
 # spines on metal2 jogs; each pin of a row has a jog height of its own (in the
-# cell's frame), and a pin off that height gets a metal1 riser.
+# cell's frame), and a pin off that height gets a metal1 riser. The cells sit
+# above the top bank, so that no jog crosses a bank's lines.
 set cellX -46.0
-set cellY -4.4
+set cellY [expr {$bankBase(top) + 1.8}]
 set spineX0 -17.5
 set cellWidth {inv_1 1.38 inv_2 1.38 inv_4 2.3 inv_8 4.14 nor3_2 3.68 dlygate4sd3_1 3.68}
 set controlRows {
@@ -659,9 +560,15 @@ for {set k 0} {$k < 5} {incr k} { lappend spines DP$k DP${k}_N }
 for {set k 0} {$k < 5} {incr k} { lappend spines DN$k DN${k}_N }
 lappend spines TRKB_ND XFER_N XFER
 set i 0
+set j 0
 foreach net $spines {
-    set spineX($net) [expr {$spineX0 - 0.7 * $i}]
-    incr i
+    if {$net in {XFER_ON XFER_OFF RESTORE_N RSTS RSTS_N}} {
+        set spineX($net) [expr {[x0 $gap] + 0.3 + 0.7 * $j}]
+        incr j
+    } else {
+        set spineX($net) [expr {$spineX0 - 0.7 * $i}]
+        incr i
+    }
 }
 proc spineAt {net y} { lappend ::spineY($net) $y }
 
@@ -692,7 +599,8 @@ foreach cells $controlRows {
 }
 set cellTop [expr {$cellY + 2.72 * $row}]
 
-# trunks, SUM risers and data line ends, left of the cells
+
+# trunks, SUM risers and data line ends, left of the banks
 set vssX -53.0
 set vddX -51.4
 set sumX(SUMP) -49.6
@@ -708,53 +616,67 @@ for {set j 0} {$j <= $row} {incr j} {
     rect m2 [expr {$trunk - 0.4}] [expr {$y - 0.14}] [expr {$trunk + 0.45}] [expr {$y + 0.14}]
 }
 
-# data lines, each bank's full width
+# data lines: VREF and the SUM nodes along each bank, each bitline over its
+# own slice
 foreach bank {bottom top} {
     foreach net [lsearch -all -inline -not $dataLines($bank) S] {
+        if {[string match RBL? $net]} { continue }
         set y [lineY $bank data:$net]
         rect m2 $dataLeft [expr {$y - 0.16}] [expr {$bankEdge($bank) + 0.5}] [expr {$y + 0.16}]
-        if {[info exists sumX($net)]} { via2 $sumX($net) $y }
+        via2 $sumX($net) $y
     }
+}
+# Every bitline line is as long as the longest, centred on its own straps.
+set bitlineLength 0
+foreach net {RBLR RBL3 RBL2 RBL1 RBL0} {
+    set xs [lsort -real $dataStraps(bottom,$net)]
+    set bitlineLength [expr {max($bitlineLength, [lindex $xs end] - [lindex $xs 0] + 0.4)}]
+}
+foreach net {RBLR RBL3 RBL2 RBL1 RBL0} {
+    set xs [lsort -real $dataStraps(bottom,$net)]
+    set y [lineY bottom data:$net]
+    set bitlineLeft($net) [expr {([lindex $xs 0] + [lindex $xs end] - $bitlineLength) / 2}]
+    rect m2 $bitlineLeft($net) [expr {$y - 0.16}] [expr {$bitlineLeft($net) + $bitlineLength}] [expr {$y + 0.16}]
 }
 foreach net {SUMP SUMN VREF} {
     rect m3 [expr {$sumX($net) - 0.15}] [lineY bottom data:$net] [expr {$sumX($net) + 0.15}] [lineY top data:$net]
 }
 
-# shields, from the VSS trunk to past the longest line beside them
-set shieldY {}
+# shields, from the VSS trunk along the bank
+set trunkY [list $cellY [expr {$cellY + 2.72 * $row}]]
 foreach bank {bottom top} {
-    set longest 0
-    foreach key [array names halfLength $bank,*] {
-        set longest [expr {max($longest, $centre($bank) + $halfLength($key))}]
-    }
-    foreach group {data collector} right [list [expr {$bankEdge($bank) + 0.5}] $longest] {
-        foreach v $shields($bank,$group) {
-            set y [bankY $bank $v]
-            rect m2 [expr {$vssX - 0.4}] [expr {$y - 0.16}] $right [expr {$y + 0.16}]
-            via2 $vssX $y
-            lappend shieldY $y
-        }
+    foreach v $shields($bank) {
+        set y [bankY $bank $v]
+        rect m2 [expr {$vssX - 0.4}] [expr {$y - 0.16}] [expr {$bankEdge($bank) + 0.5}] [expr {$y + 0.16}]
+        via2 $vssX $y
+        lappend trunkY $y
     }
 }
 
-# gate lines from the spines, supplies from the trunks
+# gate lines from the spines, supplies from the trunks. The bottom VSS line
+# runs on under the ring's right column, which drops onto it.
+set ringX [expr {[x0 $cols] + 1.7}]
 foreach bank {bottom top} {
     foreach net [concat $enLines($bank) $enbLines($bank)] {
         set y [lineY $bank gate:$net]
         if {$net in {VSS VDD}} {
             set left [expr {$net eq "VSS" ? $vssX : $vddX}]
-            rect m2 [expr {$left - 0.4}] [expr {$y - 0.16}] [expr {$bankEdge($bank) + 0.5}] [expr {$y + 0.16}]
+            set right [expr {max($bankEdge($bank) + 0.5, $ringX + 0.3)}]
+            rect m2 [expr {$left - 0.4}] [expr {$y - 0.16}] $right [expr {$y + 0.16}]
             via2 $left $y
+            if {$net eq "VSS"} { lappend trunkY $y }
         } elseif {[info exists gateEnd($bank,$net)]} {
-            rect m2 [expr {$spineX($net) - 0.2}] [expr {$y - 0.16}] $gateEnd($bank,$net) [expr {$y + 0.16}]
+            set left [expr {min($spineX($net) - 0.2, $gateStart($bank,$net))}]
+            set right [expr {max($spineX($net) + 0.2, $gateEnd($bank,$net))}]
+            rect m2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
             spineAt $net $y
         }
     }
 }
-lappend shieldY [lineY bottom gate:VSS] [lineY top gate:VSS]
-set shieldY [lsort -real $shieldY]
-rect m3 [expr {$vssX - 0.5}] [expr {[lindex $shieldY 0] - 0.3}] [expr {$vssX + 0.5}] [expr {[lindex $shieldY end] + 0.3}]
-rect m3 [expr {$vddX - 0.5}] [lineY bottom gate:VDD] [expr {$vddX + 0.5}] [lineY top gate:VDD]
+set trunkY [lsort -real $trunkY]
+rect m3 [expr {$vssX - 0.5}] [expr {[lindex $trunkY 0] - 0.3}] [expr {$vssX + 0.5}] [expr {[lindex $trunkY end] + 0.3}]
+rect m3 [expr {$vddX - 0.5}] [expr {[lineY bottom gate:VDD] - 0.3}] [expr {$vddX + 0.5}] [expr {$cellY + 2.72 * $row + 0.3}]
+
 
 # spines
 foreach net $spines {
@@ -764,11 +686,14 @@ foreach net $spines {
     foreach y $ys { via2 $x $y }
 }
 
-# dummy ring to VSS
-set y [expr {[y0 3] + 1.7}]
-rect m4 [expr {$vssX - 0.2}] [expr {$y - 0.3}] [expr {[x0 -1] + 4.9}] [expr {$y + 0.3}]
-via3 [expr {[x0 -1] + 4.75}] $y
+# ring to VSS: the left column by metal4 from the trunk, the right column by
+# a metal3 drop onto the bottom VSS line
+set y [expr {[y0 0] + 1.7}]
+rect m4 [expr {$vssX - 0.2}] [expr {$y - 0.3}] [expr {[x0 -1] + 3.0}] [expr {$y + 0.3}]
 via3 $vssX $y
+set y [lineY bottom gate:VSS]
+rect m3 [expr {$ringX - 0.3}] [expr {$y - 0.3}] [expr {$ringX + 0.3}] [expr {[y0 -1] + 0.5}]
+via2 $ringX $y
 
 # ports, in the schematic's order
 proc pin {name layer x y index} {
@@ -777,31 +702,26 @@ proc pin {name layer x y index} {
     port make $index
 }
 set index 1
-set middle [expr {($cellY + $cellTop) / 2}]
-foreach {name layer x y} [list \
+set middle [expr {$cellY + 1.36 * $row}]
+set between [expr {([y0 -1] + [y0 2] + 3.4) / 2}]
+set ports [list \
     VDD metal3 $vddX $middle \
     VSS metal3 $vssX $middle \
-    VREF metal2 [expr {$dataLeft + 0.3}] [lineY top data:VREF] \
-    RBL0 metal2 [expr {$dataLeft + 0.3}] [lineY bottom data:RBL0] \
-    RBL1 metal2 [expr {$dataLeft + 0.3}] [lineY bottom data:RBL1] \
-    RBL2 metal2 [expr {$dataLeft + 0.3}] [lineY bottom data:RBL2] \
-    RBL3 metal2 [expr {$dataLeft + 0.3}] [lineY bottom data:RBL3] \
-    RBLR metal2 [expr {$dataLeft + 0.3}] [lineY top data:RBLR] \
-    TRK metal3 $spineX(TRK) [lindex [lsort -real $spineY(TRK)] 0] \
-    TRKB metal3 $spineX(TRKB) [lindex [lsort -real $spineY(TRKB)] 0] \
-    XFER metal3 $spineX(XFER) [lindex $spineY(XFER) 0] \
-    RSTS metal3 $spineX(RSTS) [lindex [lsort -real $spineY(RSTS)] 0]] {
-    pin $name $layer $x $y $index
-    incr index
+    VREF metal2 [expr {$dataLeft + 0.3}] [lineY top data:VREF]]
+foreach net {RBL0 RBL1 RBL2 RBL3 RBLR} {
+    lappend ports $net metal2 [expr {$bitlineLeft($net) + 0.3}] [lineY bottom data:$net]
+}
+foreach net {TRK TRKB XFER RSTS} {
+    lappend ports $net metal3 $spineX($net) [lindex [lsort -real $spineY($net)] 0]
 }
 foreach side {DP DN} {
     for {set k 0} {$k < 5} {incr k} {
-        pin $side$k metal3 $spineX($side$k) [lindex [lsort -real $spineY($side$k)] 0] $index
-        incr index
+        lappend ports $side$k metal3 $spineX($side$k) [lindex [lsort -real $spineY($side$k)] 0]
     }
 }
-foreach net {SUMP SUMN} {
-    pin $net metal3 $sumX($net) $middle $index
+lappend ports SUMP metal3 $sumX(SUMP) $between SUMN metal3 $sumX(SUMN) $between
+foreach {name layer x y} $ports {
+    pin $name $layer $x $y $index
     incr index
 }
 

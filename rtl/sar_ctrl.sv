@@ -69,10 +69,17 @@ module sar_ctrl (
   assign count_clk = CLK & count_enabled;
 `endif
 
+  // The counter shifts on every gated edge, with no hold term. Bit 0 is set
+  // by a START taken while idle and stays set until count[4] is, so the
+  // counter stays at 00000 when the gate opens for hold_fall alone.
   always_ff @(posedge count_clk or negedge RST_N) begin
-    if (!RST_N) count <= 5'b0;
-    else if (taken) count <= 5'b00001;
-    else if (busy_rise) count <= {count[3:0], ~count[4]};
+    if (!RST_N) begin
+      count <= 5'b0;
+    end else begin
+      count[4:1] <= count[3:0];
+      if (taken) count[0] <= 1'b1;
+      else count[0] <= count[0] & ~count[4];
+    end
   end
 
   // Half-cycle followers on the falling edge of the gated clock
@@ -168,8 +175,10 @@ module sar_ctrl (
   // glitch.
   wire comparator_clock = transfer & ~CLK;
 
-  // Output drivers, buf_4 on the switch controls and buf_2 on CODE, DONE and
-  // BUSY.
+  // Output drivers, buf_4 on PRE_N, TRK, TRKB and RDEN and buf_2 on the rest.
+  // The four strong ones load every precharge device, bottom-plate switch and
+  // row driver, and their edges set the window. The others drive a few
+  // switch gates each, for which a buf_2 is enough.
   // The window closes when RDEN takes the wordlines down on cycle 2's rising
   // edge. TRK opens the top plates only after RDEN has passed two delay cells,
   // because a bitline whose plates float has lost most of its capacitance and
@@ -198,9 +207,9 @@ module sar_ctrl (
 `ifdef SYNTHESIS
   wire read_gate_out;
   for (genvar i = 0; i < Outputs; i++) begin : g_drive
-    if (i < 8) begin : g_digital
+    if (i < Outputs - 3) begin : g_light
       (* keep *) sky130_fd_sc_hd__buf_2 driver (.A(drive_in[i]), .X(drive_out[i]));
-    end else begin : g_switch
+    end else begin : g_strong
       (* keep *) sky130_fd_sc_hd__buf_4 driver (.A(drive_in[i]), .X(drive_out[i]));
     end
   end

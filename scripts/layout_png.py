@@ -47,9 +47,11 @@ def main():
         layers.next()
 
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    # The view's own box keeps the window's shape, so size the image from the cell.
+    box = view.cellview(0).cell.dbbox()
     height = round(args.width * box.height() / box.width())
+    view.resize(args.width, height)
+    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     view.save_image(args.png, args.width, height)
 
 

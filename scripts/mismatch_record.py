@@ -31,7 +31,8 @@ def table(conversions, errors, command):
              "Every device of the macro draws its own mismatch (the kit's mismatch",
              "models, one fixed seed a sample) and the whole circuit converts the four",
              "patterns below at tt. Each entry is the code read less the ideal code,",
-             "in LSB. The figures come from the schematic, with estimated wire loads.", "",
+             "in LSB. The comparator is the extracted layout, and everything else is",
+             "the schematic with estimated wire loads.", "",
              f"Run: ``{command}`` on {datetime.date.today().isoformat()}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - MAC", "     - ideal code"]

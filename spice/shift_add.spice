@@ -171,35 +171,124 @@ xrstp SUMP VREF RSTS RSTS_N VDD VSS sum_switch m=8
 xrstn SUMN VREF RSTS RSTS_N VDD VSS sum_switch m=8
 
 * estimated plate and wire loads
-* Bottom plates (met3) see about 3.4% of a unit to the substrate and top
-* plates about 1%; the SUM and bitline wires run across the array.
-cpb0 CB0 VSS 2.4f
-cpb1 CB1 VSS 4.9f
-cpb2 CB2 VSS 9.8f
-cpb3 CB3 VSS 19.6f
-cpt0 CT0 VSS 0.7f
-cpt1 CT1 VSS 1.4f
-cpt2 CT2 VSS 2.9f
-cpt3 CT3 VSS 5.8f
-cpbb4 DB4 VSS 9.8f
-cpbb3 DB3 VSS 4.9f
-cpbb2 DB2 VSS 2.4f
-cpbb1 DB1 VSS 1.2f
-cpbb0 DB0 VSS 0.6f
-cptb4 DT4 VSS 2.9f
-cptb3 DT3 VSS 1.4f
-cptb2 DT2 VSS 0.7f
-cptb1 DT1 VSS 0.4f
-cptb0 DT0 VSS 0.2f
-cpp0 RBL0 VSS 17.1f
-cpp1 RBL1 VSS 14.7f
-cpp2 RBL2 VSS 9.8f
-cppr RBLR VSS 0.6f
-cwp SUMP VSS 40f
-cwn SUMN VSS 40f
-cw0 RBL0 VSS 20f
-cw1 RBL1 VSS 20f
-cw2 RBL2 VSS 20f
-cw3 RBL3 VSS 20f
-cwr RBLR VSS 20f
+* Measured on the drawn core by capacitance-only extraction ('signoff extract
+* signoff/shift_add.toml shift_add', 2026-12-20). Couplings of 0.3 fF or more
+* between these nets are kept, and the rest of each net goes to ground.
+* between plates, bitlines and the SUM nodes
+cc_cb0_ct0 CB0 CT0 4.5f
+cc_ct0_pt0 CT0 PT0 1.98f
+cc_cb1_ct1 CB1 CT1 9.05f
+cc_ct1_pt1 CT1 PT1 2.56f
+cc_cb2_ct2 CB2 CT2 18.15f
+cc_ct2_pt1 CT2 PT1 0.77f
+cc_ct2_pt2 CT2 PT2 0.75f
+cc_cb3_ct3 CB3 CT3 36.69f
+cc_ct3_pt2 CT3 PT2 0.77f
+cc_db0_dt0 DB0 DT0 1.19f
+cc_db0_db1 DB0 DB1 0.63f
+cc_dt0_dt1 DT0 DT1 0.77f
+cc_dt0_ptr DT0 PTR 0.97f
+cc_db1_dt1 DB1 DT1 2.23f
+cc_db1_db2 DB1 DB2 0.8f
+cc_dt1_dt2 DT1 DT2 0.75f
+cc_db2_dt2 DB2 DT2 4.5f
+cc_db2_db3 DB2 DB3 0.8f
+cc_dt2_dt3 DT2 DT3 0.75f
+cc_db3_dt3 DB3 DT3 9.05f
+cc_db3_db4 DB3 DB4 0.8f
+cc_dt3_dt4 DT3 DT4 0.75f
+cc_db4_dt4 DB4 DT4 18.15f
+cc_pt0_pt1 PT0 PT1 0.79f
+cc_cb0_rbl0 CB0 RBL0 2.98f
+cc_pt0_rbl0 PT0 RBL0 32.09f
+cc_rbl0_rbl1 RBL0 RBL1 0.63f
+cc_rbl0_sump RBL0 SUMP 2.09f
+cc_rbl0_sumn RBL0 SUMN 2.06f
+cc_cb1_rbl1 CB1 RBL1 4.37f
+cc_cb2_rbl1 CB2 RBL1 0.62f
+cc_pt1_rbl1 PT1 RBL1 27.54f
+cc_rbl1_sump RBL1 SUMP 1.96f
+cc_rbl1_sumn RBL1 SUMN 1.88f
+cc_cb2_rbl2 CB2 RBL2 3.96f
+cc_cb3_rbl2 CB3 RBL2 0.62f
+cc_pt2_rbl2 PT2 RBL2 18.48f
+cc_rbl2_sump RBL2 SUMP 1.64f
+cc_rbl2_sumn RBL2 SUMN 1.64f
+cc_cb3_rbl3 CB3 RBL3 6.65f
+cc_rbl3_sump RBL3 SUMP 1.51f
+cc_rbl3_sumn RBL3 SUMN 1.92f
+cc_db0_rblr DB0 RBLR 0.97f
+cc_db1_rblr DB1 RBLR 0.4f
+cc_db2_rblr DB2 RBLR 0.78f
+cc_db3_rblr DB3 RBLR 1.59f
+cc_db4_rblr DB4 RBLR 3.14f
+cc_ptr_rblr PTR RBLR 1.19f
+cc_rblr_sump RBLR SUMP 1.67f
+cc_rblr_sumn RBLR SUMN 1.88f
+cc_cb0_sump CB0 SUMP 1.21f
+cc_ct0_sump CT0 SUMP 1.21f
+cc_cb1_sump CB1 SUMP 2.43f
+cc_ct1_sump CT1 SUMP 2.42f
+cc_cb2_sump CB2 SUMP 4.84f
+cc_ct2_sump CT2 SUMP 4.86f
+cc_cb3_sump CB3 SUMP 9.98f
+cc_ct3_sump CT3 SUMP 10f
+cc_db0_sump DB0 SUMP 0.3f
+cc_dt0_sump DT0 SUMP 0.59f
+cc_db1_sump DB1 SUMP 0.6f
+cc_dt1_sump DT1 SUMP 0.6f
+cc_db2_sump DB2 SUMP 1.21f
+cc_dt2_sump DT2 SUMP 1.2f
+cc_db3_sump DB3 SUMP 2.42f
+cc_dt3_sump DT3 SUMP 2.43f
+cc_db4_sump DB4 SUMP 4.82f
+cc_dt4_sump DT4 SUMP 4.82f
+cc_cb0_sumn CB0 SUMN 1.22f
+cc_ct0_sumn CT0 SUMN 1.22f
+cc_cb1_sumn CB1 SUMN 2.41f
+cc_ct1_sumn CT1 SUMN 2.42f
+cc_cb2_sumn CB2 SUMN 4.84f
+cc_ct2_sumn CT2 SUMN 4.85f
+cc_cb3_sumn CB3 SUMN 10.01f
+cc_ct3_sumn CT3 SUMN 9.99f
+cc_db0_sumn DB0 SUMN 0.61f
+cc_db1_sumn DB1 SUMN 0.6f
+cc_dt1_sumn DT1 SUMN 0.6f
+cc_db2_sumn DB2 SUMN 1.2f
+cc_dt2_sumn DT2 SUMN 1.21f
+cc_db3_sumn DB3 SUMN 2.42f
+cc_dt3_sumn DT3 SUMN 2.42f
+cc_db4_sumn DB4 SUMN 4.82f
+cc_dt4_sumn DT4 SUMN 4.82f
+cc_sump_sumn SUMP SUMN 13.93f
+* the rest of each net to ground
+cg_cb0 CB0 VSS 5.27f
+cg_ct0 CT0 VSS 5.17f
+cg_cb1 CB1 VSS 10.07f
+cg_ct1 CT1 VSS 9.95f
+cg_cb2 CB2 VSS 21.69f
+cg_ct2 CT2 VSS 20.97f
+cg_cb3 CB3 VSS 48.07f
+cg_ct3 CT3 VSS 48.01f
+cg_db0 DB0 VSS 3.6f
+cg_dt0 DT0 VSS 4.3f
+cg_db1 DB1 VSS 3.55f
+cg_dt1 DT1 VSS 3.15f
+cg_db2 DB2 VSS 6.58f
+cg_dt2 DT2 VSS 6.16f
+cg_db3 DB3 VSS 11.31f
+cg_dt3 DT3 VSS 10.83f
+cg_db4 DB4 VSS 23.97f
+cg_dt4 DT4 VSS 23.52f
+cg_pt0 PT0 VSS 40.07f
+cg_pt1 PT1 VSS 35.29f
+cg_pt2 PT2 VSS 23.35f
+cg_ptr PTR VSS 3.4f
+cg_rbl0 RBL0 VSS 88.96f
+cg_rbl1 RBL1 VSS 80.93f
+cg_rbl2 RBL2 VSS 68.25f
+cg_rbl3 RBL3 VSS 33.04f
+cg_rblr RBLR VSS 38.83f
+cg_sump SUMP VSS 208.89f
+cg_sumn SUMN VSS 211.4f
 .ends shift_add

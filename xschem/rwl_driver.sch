@@ -116,23 +116,23 @@ C {devices/lab_pin.sym} 1820 230 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l79 lab=DUM_N}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l80 lab=VSS}
 T {MDOFF: empties the dummy between reads} 1740 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MDL0 L=4.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MDL0 L=2.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l83 lab=DMY}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l84 lab=VSS}
-T {MDL0: gate of one read port, the dummy for an idle row} -60 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MDL1 L=4.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MDL0: stands for one read port of an idle row. L=2 against the port's 4: a port in saturation shows only part of its gate, and 2 matched the V_RWL droop best at 1.1 IBIAS (doc/failures/dummy_row_load.rst)} -60 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MDL1 L=2.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l87 lab=DMY}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDL2 L=4.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDL2 L=2.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l91 lab=DMY}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MDL3 L=4.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MDL3 L=2.0 W=1.0 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l95 lab=DMY}
