@@ -37,13 +37,17 @@ the five bitlines.
 
 Every capacitor and every switch that touches a plate sits in one drawn core,
 shift_add, which also holds the DAC's track and orientation switches, so the
-five bitlines match after extraction. The comparator is drawn too. The
+five bitlines match after extraction. Each bitline has a slice of 32 units in
+it, split into parts of 1, 1, 2, 4, 8 and 16 units as the DAC is, with each
+part's switches right below and above its own columns. The comparator is drawn too. The
 remaining blocks are simulated from their schematics.
 
 The wordline voltage V_RWL comes from a source follower biased by a replica of
-the read port, fed by IBIAS. Its follower runs at sixteen times IBIAS from START
-until the window closes. Inactive rows switch a matched dummy load, so every
-pattern draws the same charge from V_RWL.
+the read port, fed with 1.1 times IBIAS, so an on cell draws about 1.1 IBIAS
+in the window. Its follower runs at sixteen times IBIAS from START until the
+window closes. Inactive rows switch a dummy load sized so that every pattern
+draws the same charge from V_RWL (a shorter gate than the read port's,
+because a port in saturation shows only part of its gate).
 
 Ports
 -----

@@ -13,7 +13,7 @@ A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. Th
 
 ## Results
 
-Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (07:40 to 08:29, 49 minutes on 8 cores). In that run the comparator is simulated from its extracted layout and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is drawn, but the whole-circuit benches still simulate its schematic (see signoff/pending, row layout_in_benches); its extracted netlist is judged only by signoff/shift_add.toml.
+Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (13:10 to 13:58, 47.7 minutes on 8 cores). In that run the comparator is simulated from its extracted layout and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is drawn, and its schematic carries the plate and wire loads measured on its extraction, but the whole-circuit benches simulate that schematic, not the extracted netlist (see signoff/pending, row layout_in_benches); the extracted netlist is judged by signoff/shift_add.toml.
 
 | Row of the specification | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -21,13 +21,13 @@ Unless a row says otherwise, the figures come from one run of `bash .ci/run` in 
 | main_typical: whole circuit from power-up, writes, four conversions | 1 LSB | 1 | tt | met |
 | main_corners: the same at every corner | 1 LSB | 1 | all five | met |
 | mac_patterns: sixteen patterns | 1 LSB | 1 | tt, ss_cold, ff_hot | met |
-| conversion_time: START edge to DONE, sar_ctrl as transistors | 200 ns | 181.64 | ss_cold at -20 and 85 C | met |
+| conversion_time: START edge to DONE, sar_ctrl as transistors | 200 ns | 181.50 | ss_cold at -20 and 85 C | met |
 | comparator_offset: sigma of 40 mismatch samples, extracted comparator | 3 mV | 1.53 | tt | met |
-| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 2 (tt), 1 (ss_cold, ff_hot), from a re-run after the stimulus fix | tt, ss_cold, ff_hot | missed, pending |
-| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 2 (tt, ss_cold), 1 (ff_hot), from the same re-run | tt, ss_cold, ff_hot | missed |
-| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 24.9 | tt | missed, pending |
-| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.72 (ss_cold), 8.56 (tt), 10.65 (ff_hot) | tt, ss_cold, ff_hot | met |
-| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 609 | ss_cold | met |
+| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 (tt, ss_cold), 1 (ff_hot) | tt, ss_cold, ff_hot | met |
+| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 0 (tt, ss_cold), 1 (ff_hot) | tt, ss_cold, ff_hot | met (printed, gates nothing) |
+| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 25.3 | tt | missed, pending |
+| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.32 (ss_cold), 8.15 (tt), 9.92 (ff_hot) | tt, ss_cold, ff_hot | met |
+| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 625 | ss_cold | met |
 | model_agreement, model_inl (stretch) | 1 LSB, 0.5 LSB | not built | | pending |
 | logic_bench, flow_routing, flow_setup, flow_hold | | not built | | pending |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | met |
@@ -36,16 +36,16 @@ Rows of our own, from the same run:
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| read_stack_saturation_ff_hot | at least 0 mV | 174 | ff_hot | met |
-| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 2.40 (ss_cold), 2.36 (tt), 2.22 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
-| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | -0.11 (ss_cold), 0.05 (ff_hot) | tt, ss_cold, ff_hot | met |
-| sum_residue_main: the same on main | -1 to 1 | 0.09 (fs_hot) | all five | met |
-| transfer_residue_block: shift_add alone at MAC = 0 | -1 to 1 | 0.29 (fs_hot) | all five | met |
-| transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112 | -2 to 2 | -1.15, 1.29 (fs_hot) | all five | met |
-| read_current_mismatch: one data cell against another, sigma of 40 samples | 3 % | 1.54 | tt | met |
+| read_stack_saturation_ff_hot | at least 0 mV | 236 | ff_hot | met |
+| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.09 (ff_hot), 2.91 (ss_cold), 2.86 (tt) | tt, ss_cold, ff_hot | missed, pending |
+| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | -0.21 (ss_cold), 0.11 (tt) | tt, ss_cold, ff_hot | met |
+| sum_residue_main: the same on main | -1 to 1 | 0.20 (fs_hot) | all five | met |
+| transfer_residue_block: shift_add alone at MAC = 0 | -1 to 1 | 0.53 (fs_hot) | all five | met |
+| transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112 | -2 to 2 | -1.50, 1.39 (fs_hot) | all five | met |
+| read_current_mismatch: one data cell against another, sigma of 40 samples | 3 % | 1.49 | tt | met |
 | latency_code: code of the timed conversion | 1 LSB | 0 | ss_cold at -20 and 85 C | met |
-| vrwl_droop: V_RWL below its settled value in the second of two windows | 10 mV | 1.34 (ff_hot) | ss_cold, tt, ff_hot | met |
-| vrwl_droop_pattern: droop with all rows against one row active | 2 mV | 2.82 (ff_hot) | ss_cold, tt, ff_hot | missed, pending |
+| vrwl_droop: V_RWL below its settled value in the second of two windows | 10 mV | 2.76 (ff_hot) | ss_cold, tt, ff_hot | met |
+| vrwl_droop_pattern: droop with all rows against one row active | 2 mV | 1.80 (ff_hot) | ss_cold, tt, ff_hot | met |
 | write_with_busy: write on the START edge taken, during BUSY ignored | 0 | 0 | tt, ss_cold, ff_hot | met |
 | sar_ctrl_order, sar_ctrl_code: handover order and code assembly | 1 | 1 | tt | met |
 | tgate_tracking: bottom plate of 20 units, 5 ns after a 0.1 V step | 2 mV | 1.25 | ss_cold | met |
@@ -54,12 +54,14 @@ The drawn blocks, from the same run:
 
 | Configuration | Checks | Row | Figure | Status |
 |---|---|---|---|---|
-| signoff/comparator.toml | DRC, LVS (27 devices), extraction | decision_time: CLKC to a decision with 1 mV in, extracted | 2.39 ns at ss_cold, limit 5 ns | SIGNOFF PASS |
-| signoff/shift_add.toml | DRC, LVS (1,648 devices), extraction | residue: MAC = 0 on the extracted core | 1.27 MAC units at fs_hot, limit 1 | open, pending |
+| signoff/comparator.toml | DRC, LVS, extraction | decision_time: CLKC to a decision with 1 mV in, extracted | 2.39 ns (worst corner), limit 5 ns | SIGNOFF PASS |
+| signoff/shift_add.toml | DRC, LVS, extraction, the planted layout slip caught by LVS | residue, transfer_dac_balance, transfer_dac_balance_high on the extracted core | 1.09, -2.78 (fs_hot), -2.27 (ss_cold) MAC units, limits 1, 2 and 2 | open, pending ('tool:') |
 
-The ripple figures come from `signoff sim signoff/silver_tally.toml ripple --corner tt,ss_cold,ff_hot` (08:31 to 09:01 on the same day), run after a fix to the ripple stimulus. In the CI run the stimulus still stepped the ripple level inside the previous conversion's last cycles, and supply_ripple read 2 LSB at two corners. Nothing but the ripple stimulus changed between the two runs.
+The extracted shift_add misses its three rows by a double count in the extraction: the diffusion of every shorted dummy switch is written twice, so the pad bitlines come out about 2 % heavier than RBL3. The same bench on the schematic with the measured wire loads stands in for them (transfer_residue_block and the two transfer_dac_balance rows above). doc/failures/shift_add_parasitics.rst has the figures.
 
-The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others) was caught by transfer_dac_balance in that run. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
+The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others) was caught by transfer_dac_balance, and the one in signoff/shift_add.toml by LVS. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
+
+The whole conversion with mismatch in every device (`make mismatch`, ten seeds of four patterns at tt, run on the same tree from 14:01 to 14:23, not part of CI) reads every code within 1 LSB of the ideal one (doc/mismatch.rst).
 
 What is not met or not built yet stands in signoff/pending, each row with its reason.
 
