@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l7 lab=VG}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l8 lab=VDD}
-T {MPREP: 1.1 IBIAS into the replica stack, so a read port draws 1.1 IBIAS. At 1:1 the measured SUM wiring of the drawn core left 5.97 mV a LSB at ss_cold} 140 150 0 0 0.15 0.15 {}
+T {MPREP: 1.1 IBIAS into the replica stack, so a read port draws 1.1 IBIAS. At 1:1 the measured SUM wiring of the drawn core left 5.97 mV a LSB at ss_cold (doc/failures/lsb_sum_wiring.rst)} 140 150 0 0 0.15 0.15 {}
 T {replica stack: VG = VD + Vgs of one follower unit at IBIAS} -60 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MFR L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VG}
