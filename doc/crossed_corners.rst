@@ -64,7 +64,8 @@ Results
 
 Runs of 2026-12-20 (`signoff sim signoff/crossed/crossed.toml BENCHES --corner ...` and
 `signoff sim signoff/crossed/comparator.toml decision --corner ...`), schematic of
-shift_add and the front end, extracted comparator.
+shift_add and the front end, extracted comparator, except the three rows
+that name the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +98,27 @@ shift_add and the front end, extracted comparator.
      - 0.68
      - 0.07
      - 1.06
+   * - shift_add_residue on the extracted core, residue_mac (limit 1)
+     - 0.38
+     - 0.60
+     - 0.84
+     - 0.63
+     - 0.49
+     - 0.72
+   * - the same, dac_error_low_mac (limit 2)
+     - 0.83
+     - -0.35
+     - -1.76
+     - -0.48
+     - 0.15
+     - -0.87
+   * - the same, dac_error_high_mac (limit 2)
+     - -1.03
+     - -0.30
+     - 1.09
+     - 0.09
+     - -0.83
+     - 0.63
    * - tgate_track, track_error_mv (limit 2)
      - 0.057
      - 0.25
@@ -176,5 +198,10 @@ the gap. With the dummies shortened to L = 2 um and the replica at 1.1 IBIAS
 crossings (`signoff sim signoff/crossed/crossed.toml rwl_droop`, 13:05 on
 2026-12-20) and the row holds at every one, 1.58 mV at most. The other
 benches, and the other rwl_droop rows of the table, are from the first run
-and were not run again after those changes. The early voltage is at least 30 V where the plan asks
+and were not run again after those changes. The three shift_add_residue rows on the extracted core (the project's own
+extraction with distributed junction areas and merged fingers,
+doc/failures/dummy_diffusion.rst) were run at the six crossings with
+`signoff sim signoff/crossed/crossed.toml shift_add_residue` at 16:25 on
+2026-12-20, and hold at every one; the closest is the DAC balance at
+ff_hot_lv, -1.76 MAC units against 2. The early voltage is at least 30 V where the plan asks
 for it (the fast and hot corners); at ss_cold_lowcap it is 29.8 V.

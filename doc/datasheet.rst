@@ -40,7 +40,10 @@ shift_add, which also holds the DAC's track and orientation switches, so the
 five bitlines match after extraction. Each bitline has a slice of 32 units in
 it, split into parts of 1, 1, 2, 4, 8 and 16 units as the DAC is, with each
 part's switches right below and above its own columns. The comparator is drawn too. The
-remaining blocks are simulated from their schematics.
+whole-circuit benches simulate both from their extracted layouts (shift_add
+from the project's own extraction, with the fingers of each switch merged,
+doc/failures/dummy_diffusion.rst); the remaining blocks are simulated from
+their schematics.
 
 The wordline voltage V_RWL comes from a source follower biased by a replica of
 the read port, fed with 1.1 times IBIAS, so an on cell draws about 1.1 IBIAS
@@ -133,5 +136,6 @@ Figures
 -------
 
 The measured figures, each with the run that made it and whether it came from
-the schematic, are in the results table of the README. No figure of this
-macro has been measured on an extracted layout yet.
+the schematic or an extracted layout, are in the results table of the
+README. The whole-circuit figures come from the extracted comparator and
+shift_add with every other block from its schematic.

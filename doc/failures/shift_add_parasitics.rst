@@ -37,7 +37,9 @@ have, and each was dealt with in the layout:
    RBL0 to RBL2 extracted about 2 % heavier than RBL3. Shorted balance
    switches of 4 and 2 units on RBL3 and RBLR evened the extracted loads out,
    but they would have made those two bitlines about 1 % heavy on silicon,
-   so they were taken out again (see below).
+   so they were taken out again (see below). The core is now judged on the
+   project's own extraction with distributed junction areas
+   (doc/failures/dummy_diffusion.rst).
 2. XFER, RSTS and the bitline restore switch while the DAC's plates float,
    and their lines passed under the replica slice. Their spines now run in an
    empty column right of that slice, so the lines start beyond the DAC.
@@ -107,6 +109,9 @@ in signoff/pending with a reason that starts with 'tool:', and the same bench
 on the schematic with the measured loads stands in for them: 0.53, -1.50 and
 1.39 MAC units at fs_hot, the worst corner (`signoff sim
 signoff/silver_tally.toml shift_add_residue` at the five corners, same day).
+Those rows are now met on the project's own extraction with distributed
+junction areas, at the five corners and at the six crossed ones
+(doc/failures/dummy_diffusion.rst).
 
 The array is no longer one common-centroid array, since every bitline has
 its own slice. A gradient across the 380 um of the array would move the
