@@ -88,6 +88,34 @@ ss_cold took 277 s against 492 s before, with the same bit errors (0), and
 rwl_droop about 175 s a corner against 330 to 660 s, with the same droop
 figures.
 
+A truncation tolerance of 4 in place of 3 would take about a tenth off a
+d_cosim deck: a two-conversion copy of the mac deck at tt, run in turn with
+each setting (two runs each, whole-process figures, 2026-12-20), took a
+median of 187 s of CPU at 4 against 208 s at 3 (ratio 0.90, from 0.84 to 0.96). It was not
+taken: 4 is one step from the 7 that decided wrong, and the margin of the
+comparator's decisions is worth more than the four minutes it would save
+the ripple runs.
+
+The drawn shift_add in the benches
+----------------------------------
+
+Magic writes every finger of a switch as a device of its own, 1,988 kit
+devices for the drawn core against 233 in its schematic. The project's own
+extraction merges the fingers of each switch into one instance
+(scripts/merge_parallel.py), 227 devices. On the shift_add_residue bench at
+tt the merged netlist took 24 s of CPU against 216 s for one device a
+finger, with the same figures within 0.01 MAC units
+(doc/failures/dummy_diffusion.rst).
+
+A two-conversion copy of the mac deck at tt, the same deck with the
+extracted core and with the schematic with estimated loads, run in turn (two
+runs each, whole-process figures, 2026-12-20), took a median of 190 s and
+191 s of CPU (ratio 1.00, from 0.97 to 1.02) and held 1.63 and 1.66 GB: the extracted
+core costs the whole circuit nothing in time or memory. Without the
+sign-off's compatibility mode (``ngbehavior=hsa``) the same deck took 314 s
+and 2.1 GB. The whole mac deck at tt on the extracted core, alone on the
+machine, took 25.6 minutes of CPU and 1.67 GB (`signoff sim`, 2026-12-20).
+
 One process a bench and corner
 ------------------------------
 
@@ -142,16 +170,22 @@ CI
 --
 
 One run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20
-(13:10 to 13:58) took 47.7 minutes of wall time and 277 minutes of user CPU,
-against the 45 minutes allowed, and ended with SIGNOFF PASS for the
-comparator and SIGNOFF OPEN for shift_add and silver_tally. Nothing else ran
-on the machine. At most eight ngspice processes ran at once (sampled every
-10 s). Its largest process held 2.16 GB (the energy deck, with sar_ctrl as
-transistors), every other whole-circuit process about 1.70 GB, the extracted
-shift_add runs 1.23 GB, and all ngspice processes together at most 14.0 GB.
-Building and the tests took under two minutes, signoff/comparator.toml half
-a minute and signoff/shift_add.toml about two and a half minutes, so the
-spec check of silver_tally started 4.8 minutes in.
+(17:19 to 18:06), the first with the drawn shift_add in every bench, took
+46.5 minutes of wall time and 269 minutes of user CPU, against the 45
+minutes allowed. It ended with SIGNOFF PASS for the comparator and for
+shift_add and SIGNOFF FAIL for silver_tally: every row that failed was on
+the pending list, but the planted sign-column fault was not caught, because
+it was planted in the schematic alone while the benches had come to
+simulate the drawn core. The fault is now planted in the schematic and the
+layout alike (signoff/silver_tally.toml); its patched core, built and run
+by hand with `signoff sim ... shift_add_residue --corner tt`, read a DAC
+balance of 220 MAC units against 2. Nothing else ran on the machine. At most
+eight ngspice processes ran at once (sampled every 10 s). The largest
+process held 2.13 GB (the energy deck, with sar_ctrl as transistors), every
+other whole-circuit process about 1.67 GB, and all ngspice processes
+together at most 13.8 GB. Building, the tests, signoff/comparator.toml and
+signoff/shift_add.toml together took 1.5 minutes, so the spec check of
+silver_tally started 1.5 minutes in.
 
 .. list-table::
    :header-rows: 1
@@ -163,55 +197,59 @@ spec check of silver_tally started 4.8 minutes in.
      - Started, ended (minutes into the run)
    * - ripple
      - 3
-     - 92.2 min
-     - 30.9 min
-     - 16.3, 47.4
+     - 98.2 min
+     - 33.3 min
+     - 12.7, 46.0
    * - mac
      - 3
-     - 69.3 min
-     - 23.5 min
-     - 9.9, 35.2
+     - 73.9 min
+     - 25.2 min
+     - 5.8, 32.4
    * - main
      - 5
-     - 44.0 min
+     - 43.2 min
      - 8.9 min
-     - 4.9, 18.5
+     - 1.5, 14.4
    * - write_hold
      - 5
-     - 27.4 min
-     - 6.9 min
-     - 4.8, 11.7
+     - 24.2 min
+     - 6.3 min
+     - 1.4, 7.7
    * - rwl_droop
      - 3
-     - 9.2 min
-     - 3.2 min
-     - 20.0, 26.6
+     - 9.5 min
+     - 3.5 min
+     - 16.3, 22.7
    * - energy
      - 1
-     - 5.1 min
-     - 5.1 min
-     - 18.3, 23.4
+     - 5.5 min
+     - 5.5 min
+     - 13.9, 19.5
    * - latency
      - 2
-     - 5.1 min
+     - 5.0 min
      - 2.7 min
-     - 13.8, 16.5
+     - 10.0, 12.6
    * - offset
      - 40
-     - 2.7 min
+     - 2.4 min
      - 0.1 min
-     - 13.8, 16.4
-   * - write_busy, shift_add_residue, read_port_mismatch, sar_ctrl_check, tgate_track
+     - 10.4, 12.7
+   * - shift_add_residue, write_busy, read_port_mismatch, sar_ctrl_check, tgate_track
      - 50
-     - 3.1 min
+     - 3.6 min
      - 0.5 min
-     - 18.5, 27.3
+     - 14.4, 23.8
 
-signoff starts the runs in an order of its own, which roughly follows the
-specification's rows, so the three ripple runs, the longest, start 16
-minutes in and run alone on three cores from 27 minutes on. Against the run
-before (49.2 minutes, 266 CPU-minutes), KLU took write_hold from 46 to 27
-CPU-minutes and rwl_droop from 17 to 9, while the tighter truncation
-tolerance and bypass together left mac and ripple where they were. The
-ripple bench's 24 conversions and a write cannot be shared with mac,
-because benches share no results.
+signoff starts the runs in an order of its own, which follows the
+specification's rows: write_hold, main, mac, latency and offset, then
+ripple. The three ripple runs, the longest, start once main's first three
+runs and latency have ended, 11.2 minutes into the spec check, and run alone
+on three cores from 32.4 minutes on, so the run cannot end much before 46
+minutes while ripple takes 33. The run before (13:10 to 13:58, 47.7 minutes,
+277 CPU-minutes, schematic of shift_add in the benches) started the spec
+check 4.8 minutes in, because signoff/shift_add.toml simulated Magic's
+netlist of one device a finger; the merged extraction took that
+configuration from two and a half minutes to half a minute. The ripple
+bench's 24 conversions and a write cannot be shared with mac, because
+benches share no results.

@@ -379,3 +379,58 @@ With the first two, the total would be about 22.5 pJ, so the comparator's
 budget has to be met as well before the row is. Neither rwl_bias change may
 leave V_RWL more sensitive to the supply, so each needs the rwl_droop bench
 at the three corners and the ripple bench before it is taken.
+
+The extracted core
+------------------
+
+In the fresh-clone CI run of 17:19 to 18:06 on 2026-12-20, the first with
+the drawn shift_add simulated from its extraction, the bench gave 31.51 pJ,
+against 25.3 pJ on the schematic with estimated plate loads in the CI run of
+13:10 to 13:58. That run's per-block figures were not kept; the table sets
+the extracted core beside the schematic run of 12:27 to 12:33 (24.84 pJ),
+which had the replica at IBIAS where it now runs at 1.1 IBIAS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Schematic, 12:27 (pJ)
+     - Extracted core, CI 17:19 (pJ)
+   * - sar_ctrl
+     - 6.68
+     - 9.19
+   * - write path
+     - 0.13
+     - 0.13
+   * - read front end
+     - 6.90
+     - 7.07
+   * - shift-add switch drivers
+     - 1.32
+     - 5.13
+   * - comparator
+     - 4.03
+     - 4.00
+   * - VREF
+     - 5.43
+     - 5.65
+   * - clock pins
+     - 0.35
+     - 0.35
+   * - conversion_pj
+     - 24.84
+     - 31.51
+
+The schematic's estimated loads held the plates, the bitlines and the SUM
+nodes, but not the control lines. In the drawn core every bitline has a
+slice of its own, so each control line crosses the five slices of the
+380 um array. The project's extraction (`make
+build/extracted/shift_add_merged.spice`) puts about 195 fF on each of
+XFER_ON and XFER_OFF, 145 to 187 fF on TRK, TRKB and their complements,
+about 80 fF on RSTS and on the bitline restore line, and about 50 fF on each
+DP and DN line and its complement, some 2.4 pF in all, most of it switched
+once a conversion. The inverters inside shift_add pay for the complements
+(1.32 to 5.13 pJ), and sar_ctrl, whose drivers charge TRK, TRKB, XFER, RSTS
+and the DP and DN lines, for most of the rest (6.68 to 9.19 pJ). Shorter control
+lines, with the slices stacked in rows rather than side by side, are the
+largest cut left, beside the boost units and the comparator above.

@@ -13,21 +13,21 @@ A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. Th
 
 ## Results
 
-Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (13:10 to 13:58, 47.7 minutes on 8 cores). In that run the comparator is simulated from its extracted layout and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is drawn, and its schematic carries the plate and wire loads measured on its extraction, but the whole-circuit benches simulate that schematic, not the extracted netlist (see signoff/pending, row layout_in_benches); the extracted netlist is judged by signoff/shift_add.toml.
+Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (17:19 to 18:06, 46.5 minutes on 8 cores). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
 
 | Row of the specification | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | write_hold: pattern and complement written at 1.7 V and held | 0 bits | 0 | all five at 1.7 V | met |
 | main_typical: whole circuit from power-up, writes, four conversions | 1 LSB | 1 | tt | met |
 | main_corners: the same at every corner | 1 LSB | 1 | all five | met |
-| mac_patterns: sixteen patterns | 1 LSB | 1 | tt, ss_cold, ff_hot | met |
-| conversion_time: START edge to DONE, sar_ctrl as transistors | 200 ns | 181.50 | ss_cold at -20 and 85 C | met |
+| mac_patterns: sixteen patterns, extracted core | 1 LSB | 1 | tt, ss_cold, ff_hot | met |
+| conversion_time: START edge to DONE, sar_ctrl as transistors, extracted core | 200 ns | 181.50 | ss_cold at -20 and 85 C | met |
 | comparator_offset: sigma of 40 mismatch samples, extracted comparator | 3 mV | 1.53 | tt | met |
-| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 (tt, ss_cold), 1 (ff_hot) | tt, ss_cold, ff_hot | met |
+| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 (tt), 1 (ss_cold, ff_hot) | tt, ss_cold, ff_hot | met |
 | supply_ripple_50mv (stretch): 50 mV | 1 LSB | 0 (tt, ss_cold), 1 (ff_hot) | tt, ss_cold, ff_hot | met (printed, gates nothing) |
-| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 25.3 | tt | missed, pending |
-| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.32 (ss_cold), 8.15 (tt), 9.92 (ff_hot) | tt, ss_cold, ff_hot | met |
-| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 625 | ss_cold | met |
+| energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 31.5 (25.3 on the schematic, CI run of 13:10) | tt | missed, pending |
+| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.90 (ss_cold), 8.65 (tt), 10.53 (ff_hot) | tt, ss_cold, ff_hot | met |
+| read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 613 | ss_cold | met |
 | model_agreement, model_inl (stretch) | 1 LSB, 0.5 LSB | not built | | pending |
 | logic_bench, flow_routing, flow_setup, flow_hold | | not built | | pending |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | met |
@@ -36,12 +36,12 @@ Rows of our own, from the same run:
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| read_stack_saturation_ff_hot | at least 0 mV | 236 | ff_hot | met |
-| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.09 (ff_hot), 2.91 (ss_cold), 2.86 (tt) | tt, ss_cold, ff_hot | missed, pending |
-| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | -0.21 (ss_cold), 0.11 (tt) | tt, ss_cold, ff_hot | met |
-| sum_residue_main: the same on main | -1 to 1 | 0.20 (fs_hot) | all five | met |
-| transfer_residue_block: shift_add alone at MAC = 0 | -1 to 1 | 0.53 (fs_hot) | all five | met |
-| transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112 | -2 to 2 | -1.50, 1.39 (fs_hot) | all five | met |
+| read_stack_saturation_ff_hot | at least 0 mV | 215 | ff_hot | met |
+| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.69 (ss_cold), 3.61 (tt), 3.55 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
+| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | 0.25 (ff_hot), 0.22 (tt), 0.15 (ss_cold) | tt, ss_cold, ff_hot | met |
+| sum_residue_main: the same on main | -1 to 1 | 0.35 (fs_hot) | all five | met |
+| transfer_residue_block: shift_add alone at MAC = 0, extracted core | -1 to 1 | 0.86 (fs_hot) | all five | met |
+| transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112, extracted core | -2 to 2 | -1.46 (fs_hot), -1.32 (ss_cold) | all five | met |
 | read_current_mismatch: one data cell against another, sigma of 40 samples | 3 % | 1.49 | tt | met |
 | latency_code: code of the timed conversion | 1 LSB | 0 | ss_cold at -20 and 85 C | met |
 | vrwl_droop: V_RWL below its settled value in the second of two windows | 10 mV | 2.76 (ff_hot) | ss_cold, tt, ff_hot | met |
@@ -55,13 +55,13 @@ The drawn blocks, from the same run:
 | Configuration | Checks | Row | Figure | Status |
 |---|---|---|---|---|
 | signoff/comparator.toml | DRC, LVS, extraction | decision_time: CLKC to a decision with 1 mV in, extracted | 2.39 ns (worst corner), limit 5 ns | SIGNOFF PASS |
-| signoff/shift_add.toml | DRC, LVS, extraction, the planted layout slip caught by LVS | residue, transfer_dac_balance, transfer_dac_balance_high on the extracted core | 1.09, -2.78 (fs_hot), -2.27 (ss_cold) MAC units, limits 1, 2 and 2 | open, pending ('tool:') |
+| signoff/shift_add.toml | DRC, LVS, extraction, the planted layout slip caught by LVS | residue, transfer_dac_balance, transfer_dac_balance_high on the extracted core | 0.86 (fs_hot), -1.46 (fs_hot), -1.32 (ss_cold) MAC units, limits 1, 2 and 2 | SIGNOFF PASS |
 
-The extracted shift_add misses its three rows by a double count in the extraction: the diffusion of every shorted dummy switch is written twice, so the pad bitlines come out about 2 % heavier than RBL3. The same bench on the schematic with the measured wire loads stands in for them (transfer_residue_block and the two transfer_dac_balance rows above). doc/failures/shift_add_parasitics.rst has the figures.
+Magic's netlist as the sign-off writes it counts the diffusion of every shorted dummy switch twice, which made the pad bitlines about 2 % heavy and missed those three rows (1.09, -2.78 and -2.27 MAC units). Both configurations therefore name the project's own extraction of the core as its extracted netlist, with distributed junction areas; signoff checks that it matches the schematic and holds at least half of Magic's capacitance (the two hold the same 3,206 fF of wiring).
 
-The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others) was caught by transfer_dac_balance, and the one in signoff/shift_add.toml by LVS. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
+The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others, in the schematic and in the layout alike) was not caught in that run, because it was still planted in the schematic alone while the benches simulated the drawn core; it is now planted in both, and its patched core read a DAC balance of 220 MAC units against 2 when built and run by hand. The one in signoff/shift_add.toml was caught by LVS. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
 
-The whole conversion with mismatch in every device (`make mismatch`, ten seeds of four patterns at tt, run on the same tree from 14:01 to 14:23, not part of CI) reads every code within 1 LSB of the ideal one (doc/mismatch.rst).
+The whole conversion with mismatch in every device (`make mismatch`, ten seeds of four patterns at tt, run from 14:01 to 14:23 on the tree of the CI run of 13:10, which simulated shift_add from its schematic; not part of CI and not run again since) reads every code within 1 LSB of the ideal one (doc/mismatch.rst).
 
 What is not met or not built yet stands in signoff/pending, each row with its reason.
 
