@@ -28,11 +28,14 @@ def samples(folder, count):
 
 def table(conversions, errors, command):
     lines = ["Whole-conversion mismatch", "=========================", "",
-             "Every device of the macro draws its own mismatch (the kit's mismatch",
-             "models, one fixed seed a sample) and the whole circuit converts the four",
-             "patterns below at tt. Each entry is the code read less the ideal code,",
-             "in LSB. The comparator is the extracted layout, and everything else is",
-             "the schematic with estimated wire loads.", "",
+             "Every device instance of the macro draws its own mismatch (the kit's",
+             "mismatch models, one fixed seed a sample) and the whole circuit converts",
+             "the four patterns below at tt. Each entry is the code read less the ideal",
+             "code, in LSB. The comparator and shift_add are their extracted layouts;",
+             "in shift_add the fingers of each switch and the units of each capacitor",
+             "are merged into one instance, which draws one mismatch for the whole",
+             "part, as the schematic's instances with m do. Everything else is the",
+             "schematic with estimated wire loads.", "",
              f"Run: ``{command}`` on {datetime.date.today().isoformat()}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - MAC", "     - ideal code"]

@@ -61,7 +61,7 @@ Magic's netlist as the sign-off writes it counts the diffusion of every shorted 
 
 The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others, in the schematic and in the layout alike) was not caught in that run, because it was still planted in the schematic alone while the benches simulated the drawn core; it is now planted in both, and its patched core read a DAC balance of 220 MAC units against 2 when built and run by hand. The one in signoff/shift_add.toml was caught by LVS. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
 
-The whole conversion with mismatch in every device (`make mismatch`, ten seeds of four patterns at tt, run from 14:01 to 14:23 on the tree of the CI run of 13:10, which simulated shift_add from its schematic; not part of CI and not run again since) reads every code within 1 LSB of the ideal one (doc/mismatch.rst).
+The whole conversion with mismatch in every device (`make mismatch`, ten seeds of four patterns at tt, run from 18:20 to 18:48 on 2026-12-20 with the extracted comparator and shift_add, not part of CI) reads every code within 1 LSB of the ideal one (doc/mismatch.rst).
 
 What is not met or not built yet stands in signoff/pending, each row with its reason.
 
