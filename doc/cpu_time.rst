@@ -169,23 +169,31 @@ two to five other ngspice processes:
 CI
 --
 
-One run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20
-(17:19 to 18:06), the first with the drawn shift_add in every bench, took
-46.5 minutes of wall time and 269 minutes of user CPU, against the 45
-minutes allowed. It ended with SIGNOFF PASS for the comparator and for
-shift_add and SIGNOFF FAIL for silver_tally: every row that failed was on
-the pending list, but the planted sign-column fault was not caught, because
-it was planted in the schematic alone while the benches had come to
-simulate the drawn core. The fault is now planted in the schematic and the
-layout alike (signoff/silver_tally.toml); its patched core, built and run
-by hand with `signoff sim ... shift_add_residue --corner tt`, read a DAC
-balance of 220 MAC units against 2. Nothing else ran on the machine. At most
-eight ngspice processes ran at once (sampled every 10 s). The largest
-process held 2.13 GB (the energy deck, with sar_ctrl as transistors), every
-other whole-circuit process about 1.67 GB, and all ngspice processes
-together at most 13.8 GB. Building, the tests, signoff/comparator.toml and
-signoff/shift_add.toml together took 1.5 minutes, so the spec check of
-silver_tally started 1.5 minutes in.
+Two runs of `bash .ci/run`, each in a fresh clone with an empty HOME and
+nothing else on the machine, on 2026-12-20, the first two with the drawn
+shift_add in every bench. Their decks were the same: the second commit
+changed only the planted sign-column fault and the docs.
+
+- 17:19 to 18:06: 46.5 minutes of wall time and 269 minutes of user CPU.
+  SIGNOFF PASS for the comparator and for shift_add, SIGNOFF FAIL for
+  silver_tally: every row that failed was on the pending list, but the
+  planted sign-column fault was not caught, because it was planted in the
+  schematic alone while the benches had come to simulate the drawn core. It
+  is now planted in the schematic and the layout alike.
+- 18:48 to 19:33: 44.3 minutes of wall time and 264 minutes of user CPU,
+  exit 0. SIGNOFF PASS for the comparator and for shift_add, SIGNOFF OPEN
+  for silver_tally, with the fault caught.
+
+In both, at most eight ngspice processes ran at once (sampled every 10 s),
+the largest process held 2.13 GB (the energy deck, with sar_ctrl as
+transistors), every other whole-circuit process about 1.67 GB, and all
+ngspice processes together at most 13.8 and 14.3 GB. Building, the tests,
+signoff/comparator.toml and signoff/shift_add.toml together took
+1.5 minutes, so the spec check of silver_tally started 1.5 minutes in. The
+figures of the two runs differ slightly (for example energy 31.514 against
+31.512 pJ, the ss_cold stack margin 612.9 against 613.0 mV, and the 50 mV
+ripple at ss_cold 0 against 1 LSB), although the decks are the same; that
+spread was not traced. The table is the run of 18:48.
 
 .. list-table::
    :header-rows: 1
@@ -197,59 +205,60 @@ silver_tally started 1.5 minutes in.
      - Started, ended (minutes into the run)
    * - ripple
      - 3
-     - 98.2 min
-     - 33.3 min
-     - 12.7, 46.0
+     - 90.5 min
+     - 30.5 min
+     - 13.3, 43.7
    * - mac
      - 3
-     - 73.9 min
-     - 25.2 min
-     - 5.8, 32.4
+     - 73.6 min
+     - 24.8 min
+     - 5.8, 32.1
    * - main
      - 5
-     - 43.2 min
-     - 8.9 min
-     - 1.5, 14.4
+     - 44.7 min
+     - 9.4 min
+     - 1.4, 15.1
    * - write_hold
      - 5
-     - 24.2 min
-     - 6.3 min
-     - 1.4, 7.7
+     - 24.3 min
+     - 6.2 min
+     - 1.3, 7.5
    * - rwl_droop
      - 3
-     - 9.5 min
-     - 3.5 min
-     - 16.3, 22.7
-   * - energy
-     - 1
-     - 5.5 min
-     - 5.5 min
-     - 13.9, 19.5
+     - 10.0 min
+     - 3.4 min
+     - 16.9, 23.8
    * - latency
      - 2
-     - 5.0 min
-     - 2.7 min
-     - 10.0, 12.6
+     - 6.1 min
+     - 3.1 min
+     - 9.9, 13.1
+   * - energy
+     - 1
+     - 5.9 min
+     - 5.9 min
+     - 14.6, 20.5
    * - offset
      - 40
-     - 2.4 min
+     - 3.0 min
      - 0.1 min
-     - 10.4, 12.7
+     - 10.7, 13.3
    * - shift_add_residue, write_busy, read_port_mismatch, sar_ctrl_check, tgate_track
      - 50
-     - 3.6 min
-     - 0.5 min
-     - 14.4, 23.8
+     - 3.7 min
+     - 0.6 min
+     - 15.1, 24.8
 
 signoff starts the runs in an order of its own, which follows the
 specification's rows: write_hold, main, mac, latency and offset, then
 ripple. The three ripple runs, the longest, start once main's first three
-runs and latency have ended, 11.2 minutes into the spec check, and run alone
-on three cores from 32.4 minutes on, so the run cannot end much before 46
-minutes while ripple takes 33. The run before (13:10 to 13:58, 47.7 minutes,
-277 CPU-minutes, schematic of shift_add in the benches) started the spec
-check 4.8 minutes in, because signoff/shift_add.toml simulated Magic's
-netlist of one device a finger; the merged extraction took that
-configuration from two and a half minutes to half a minute. The ripple
-bench's 24 conversions and a write cannot be shared with mac, because
-benches share no results.
+runs and latency have ended, 11 to 12 minutes into the spec check, and run
+alone on three cores once mac has ended (32 minutes in). Their 30.5 minutes
+in the second run against 33.3 in the first decide whether the whole run
+ends under 45 minutes, so the budget has less than a minute of margin. The
+run before these two (13:10 to 13:58, 47.7 minutes, 277 CPU-minutes,
+schematic of shift_add in the benches) started the spec check 4.8 minutes
+in, because signoff/shift_add.toml simulated Magic's netlist of one device a
+finger; the merged extraction took that configuration from two and a half
+minutes to half a minute. The ripple bench's 24 conversions and a write
+cannot be shared with mac, because benches share no results.

@@ -13,7 +13,7 @@ A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. Th
 
 ## Results
 
-Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (17:19 to 18:06, 46.5 minutes on 8 cores). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
+Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (18:48 to 19:33, 44.3 minutes on 8 cores; a run of 17:19 to 18:06 on the same decks took 46.5 minutes, doc/cpu_time.rst). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
 
 | Row of the specification | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -24,9 +24,9 @@ Unless a row says otherwise, the figures come from one run of `bash .ci/run` in 
 | conversion_time: START edge to DONE, sar_ctrl as transistors, extracted core | 200 ns | 181.50 | ss_cold at -20 and 85 C | met |
 | comparator_offset: sigma of 40 mismatch samples, extracted comparator | 3 mV | 1.53 | tt | met |
 | supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 (tt), 1 (ss_cold, ff_hot) | tt, ss_cold, ff_hot | met |
-| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 0 (tt, ss_cold), 1 (ff_hot) | tt, ss_cold, ff_hot | met (printed, gates nothing) |
+| supply_ripple_50mv (stretch): 50 mV | 1 LSB | 0 (tt), 1 (ss_cold, ff_hot) | tt, ss_cold, ff_hot | met (printed, gates nothing) |
 | energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 31.5 (25.3 on the schematic, CI run of 13:10) | tt | missed, pending |
-| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.90 (ss_cold), 8.65 (tt), 10.53 (ff_hot) | tt, ss_cold, ff_hot | met |
+| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.90 (ss_cold), 8.65 (tt), 10.54 (ff_hot) | tt, ss_cold, ff_hot | met |
 | read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 613 | ss_cold | met |
 | model_agreement, model_inl (stretch) | 1 LSB, 0.5 LSB | not built | | pending |
 | logic_bench, flow_routing, flow_setup, flow_hold | | not built | | pending |
@@ -36,9 +36,9 @@ Rows of our own, from the same run:
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| read_stack_saturation_ff_hot | at least 0 mV | 215 | ff_hot | met |
-| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.69 (ss_cold), 3.61 (tt), 3.55 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
-| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | 0.25 (ff_hot), 0.22 (tt), 0.15 (ss_cold) | tt, ss_cold, ff_hot | met |
+| read_stack_saturation_ff_hot | at least 0 mV | 213 | ff_hot | met |
+| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.69 (ss_cold), 3.61 (tt), 3.57 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
+| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | 0.24 (ff_hot), 0.22 (tt), 0.16 (ss_cold) | tt, ss_cold, ff_hot | met |
 | sum_residue_main: the same on main | -1 to 1 | 0.35 (fs_hot) | all five | met |
 | transfer_residue_block: shift_add alone at MAC = 0, extracted core | -1 to 1 | 0.86 (fs_hot) | all five | met |
 | transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112, extracted core | -2 to 2 | -1.46 (fs_hot), -1.32 (ss_cold) | all five | met |
@@ -59,7 +59,7 @@ The drawn blocks, from the same run:
 
 Magic's netlist as the sign-off writes it counts the diffusion of every shorted dummy switch twice, which made the pad bitlines about 2 % heavy and missed those three rows (1.09, -2.78 and -2.27 MAC units). Both configurations therefore name the project's own extraction of the core as its extracted netlist, with distributed junction areas; signoff checks that it matches the schematic and holds at least half of Magic's capacitance (the two hold the same 3,206 fF of wiring).
 
-The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others, in the schematic and in the layout alike) was not caught in that run, because it was still planted in the schematic alone while the benches simulated the drawn core; it is now planted in both, and its patched core read a DAC balance of 220 MAC units against 2 when built and run by hand. The one in signoff/shift_add.toml was caught by LVS. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
+The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others, planted in the schematic and in the layout alike, since the benches simulate the drawn core) was caught by transfer_dac_balance, and the one in signoff/shift_add.toml by LVS. In the run of 17:19 the first fault was still planted in the schematic alone and was not caught; that run ended SIGNOFF FAIL for silver_tally. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
 
 The whole conversion with mismatch in every device (`make mismatch`, ten seeds of four patterns at tt, run from 18:20 to 18:48 on 2026-12-20 with the extracted comparator and shift_add, not part of CI) reads every code within 1 LSB of the ideal one (doc/mismatch.rst).
 
@@ -88,8 +88,8 @@ While designing, one bench runs at one corner with `signoff sim signoff/silver_t
 | spice/ | blocks above the leaves and the top, hand-written SPICE |
 | rtl/ | sar_ctrl in SystemVerilog |
 | benches/ | ngspice decks, one a bench |
-| layout/ | Magic scripts that draw the comparator and shift_add |
-| scripts/ | stimulus generation, measurement scripts, the gate-netlist converter, the layout pictures |
+| layout/ | Magic scripts that draw the comparator and shift_add, and the project's own extraction of shift_add |
+| scripts/ | stimulus generation, measurement scripts, the gate-netlist converter, the merging of the extracted core's fingers, the layout pictures |
 | tests/ | pytest tests, the logic's Icarus tests, pattern files in tests/cases |
 | signoff/ | the sign-off configurations, the locked limits, the pending list, and the crossed corners (run outside CI) |
 | doc/ | datasheet, design review, design notes |
