@@ -192,8 +192,13 @@ signoff/comparator.toml and signoff/shift_add.toml together took
 1.5 minutes, so the spec check of silver_tally started 1.5 minutes in. The
 figures of the two runs differ slightly (for example energy 31.514 against
 31.512 pJ, the ss_cold stack margin 612.9 against 613.0 mV, and the 50 mV
-ripple at ss_cold 0 against 1 LSB), although the decks are the same; that
-spread was not traced. The table is the run of 18:48.
+ripple at ss_cold 0 against 1 LSB), although the decks are the same. The
+cause is the extraction: Magic writes the wiring capacitors of the same
+layout in another order on every run, and the order moves the simulator's
+rounding. The two runs' netlists hold the same devices and the same
+capacitors, in another order. scripts/merge_parallel.py now writes the
+capacitors sorted by their nets, and two extractions of the layout then give
+the same netlist byte for byte. The table is the run of 18:48.
 
 .. list-table::
    :header-rows: 1

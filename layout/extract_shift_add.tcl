@@ -2,13 +2,12 @@
 #
 # The same Magic extraction that the sign-off runs (flattened, the kit's
 # ngspice style, capacitance only), written with distributed junction areas
-# (ext2spice -d). Without -d, Magic gives a net's whole diffusion area and
-# perimeter to one terminal on the net and, for a dummy switch whose drain
-# and source are both that net, its drain's own area once more; the pad
-# bitlines, which carry 24 to 56 shorted dummies each, came out with about
-# half as much diffusion again as they have (RBL0: 18.2 against 11.9 um2 of
-# n diffusion), and RBL3 and RBLR, with four or none, about right
-# (doc/failures/dummy_diffusion.rst).
+# (ext2spice -d). Without -d, one shorted dummy on each pad bitline carries
+# the net's whole diffusion while the other terminals keep their own, so the
+# pad bitlines, which carry 32 to 56 shorted dummies each, came out with
+# about half as much diffusion again as the distributed netlist gives them
+# (RBL0: 18.2 against 11.9 um2 of n diffusion), and RBL3, with four, the same
+# in both (doc/failures/dummy_diffusion.rst).
 #
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \

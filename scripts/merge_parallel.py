@@ -13,9 +13,10 @@ junction's charge is linear in its area and its perimeter at a given voltage,
 so the sum over the fingers is kept exactly when the merged instance takes
 the group's mean area and the perimeter that gives the group's summed
 effective perimeter: the kit's transistors take PS less W (per finger) as the
-sidewall and none below zero, and Magic puts a net's whole area and
-perimeter on one finger and zero on the others, so the mean alone would take
-W off N times where the fingers had it taken off once. A finger turned round
+sidewall and none below zero, and an extraction may put a net's whole area
+and perimeter on one finger and zero on the others (Magic's netlist without
+ext2spice -d does so on some nets), so the mean alone would take W off N times where the fingers
+had it taken off once. A finger turned round
 (drain and source exchanged) has its areas exchanged with it. Where drain and
 source are one net, both sides take half the group's whole area and
 effective perimeter.
@@ -24,8 +25,13 @@ MIM units in parallel (same nets on both plates, same w and l) become one
 instance with mult = N and m = N, as the schematic writes them: the kit draws
 the mismatch of such an instance as one capacitor of N units.
 
-Every other line is copied as it stands. A device line that cannot be read
-stops the script with an error, so a garbled netlist never passes through.
+Magic writes the wiring capacitors in an order that changes from one
+extraction of the same layout to the next, and the order of a netlist's
+elements moves the simulator's rounding, so the capacitors are written after
+the devices, each with its two nets in sorted order and all of them sorted
+by their nets: the same layout always gives the same netlist. Every other
+line is copied as it stands. A device line that cannot be read stops the
+script with an error, so a garbled netlist never passes through.
 
 With --names REF, IN is Magic's netlist of the same extraction written with
 distributed junction areas (ext2spice -d), which has Magic's own names for
@@ -83,8 +89,15 @@ def merge(lines):
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    caps = []
     for line in joined:
         tokens = line.split()
+        if tokens and tokens[0][:1] in ("C", "c"):
+            if len(tokens) != 4:
+                raise NetlistError(f"a capacitor needs two nets and a value: {line!r}")
+            a, b = sorted(tokens[1:3])
+            caps.append((a, b, tokens[3]))
+            continue
         if not tokens or not tokens[0][:1] in ("X", "x"):
             out.append(line)
             continue
@@ -131,6 +144,13 @@ def merge(lines):
             grp["count"] += units
         else:
             raise NetlistError(f"a kit device this script does not merge: {line!r}")
+    ends = None
+    if out and isinstance(out[-1], str) and out[-1].lower().startswith(".ends"):
+        ends = out.pop()
+    caps.sort()
+    out += [f"C{i} {a} {b} {value}" for i, (a, b, value) in enumerate(caps)]
+    if ends is not None:
+        out.append(ends)
     result = []
     index = 0
     for item in out:

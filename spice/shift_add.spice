@@ -173,8 +173,9 @@ xrstn SUMN VREF RSTS RSTS_N VDD VSS sum_switch m=8
 * estimated plate and wire loads
 * Measured on the drawn core by capacitance-only extraction ('signoff extract
 * signoff/shift_add.toml shift_add', 2026-12-20). The benches simulate the
-* extracted core itself; these loads serve a run of this schematic alone. Couplings of 0.3 fF or more
-* between these nets are kept, and the rest of each net goes to ground.
+* extracted core itself; these loads serve a run of this schematic alone.
+* Couplings of 0.3 fF or more between these nets are kept, and the rest of
+* each net goes to ground.
 * between plates, bitlines and the SUM nodes
 cc_cb0_ct0 CB0 CT0 4.5f
 cc_ct0_pt0 CT0 PT0 1.98f

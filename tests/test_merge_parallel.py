@@ -47,7 +47,8 @@ def test_three_fingers_one_device_areas_kept():
     # sidewall the model sees: max(pd - w, 0) summed, then w added back
     assert float(p["pd"]) == pytest.approx(0.42 + (2.0 - 0.42) / 3)
     assert float(p["ps"]) == pytest.approx(0.42 + ((1.5 - 0.42) + (0.9 - 0.42)) / 3)
-    assert "C1 A VSS 1f" in out
+    assert "C0 A VSS 1f" in out
+    assert out.index("C0 A VSS 1f") < out.index(".ends s")
 
 
 def test_shorted_dummy_shares_both_sides():
@@ -137,3 +138,17 @@ def test_rename_takes_reference_names_and_ports():
 def test_rename_refuses_netlists_that_do_not_line_up(bad):
     with pytest.raises(mp.NetlistError):
         mp.rename(bad, REF)
+
+
+def test_capacitors_come_out_in_one_order_whatever_order_they_came_in():
+    caps = ["C0 b a 1f", "C1 VSS a 2f", "C2 b VSS 0.5f"]
+    head = [".subckt s a b VSS", f"X1 a g b VSS {N} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15"]
+    one = mp.merge(head + caps + [".ends s"])
+    two = mp.merge(head + caps[::-1] + [".ends s"])
+    assert one == two
+    assert [l for l in one if l.startswith("C")] == ["C0 VSS a 2f", "C1 VSS b 0.5f", "C2 a b 1f"]
+
+
+def test_a_garbled_capacitor_fails():
+    with pytest.raises(mp.NetlistError):
+        mp.merge(["C1 a 1f"])

@@ -1,5 +1,5 @@
-Shorted dummies counted twice in the extracted core
-===================================================
+Pad bitline diffusion counted again in the extracted core
+=========================================================
 
 The drawn shift_add missed its three rows on the extracted core: the SUM
 residue at MAC = 0 read 1.09 MAC units at fs_hot against 1, and the DAC
@@ -7,15 +7,17 @@ balance -2.78 and -2.27 MAC units against 2 (`signoff run
 signoff/shift_add.toml`, 2026-12-20). The schematic with the measured wire
 loads met all three at every corner.
 
-Cause. Magic's ext2spice, as the sign-off runs it, gives a net's whole
-diffusion area and perimeter to one terminal on the net. A dummy switch whose
-drain and source are both that net (the pad bitlines carry one such dummy
-for every pad unit, 24 to 56 of them) also gets its drain's own area, so each
-dummy's diffusion is counted once more. Summed over the terminals on RBL0,
-that netlist holds 18.2 um2 of n diffusion and 18.4 um2 of p diffusion, where
-the same extraction written with distributed areas (ext2spice -d) holds 11.9
-and 12.1 um2. RBL3, with four shorted dummies, holds 4.5 and 2.6 um2 in both.
-The extra junction capacitance made RBL0 to RBL2 about 2 % heavy against RBL3
+Cause. In Magic's netlist as the sign-off writes it, one shorted dummy on
+each pad bitline (a switch whose drain and source are both that bitline; the
+pad bitlines carry one for every pad unit and switch kind, 32 to 56 of them)
+carries the bitline's whole diffusion on its source: as = 11.92 um2 of n
+diffusion on RBL0, which is the total that the same extraction written with
+distributed areas (ext2spice -d) gives the net. The other terminals on the
+net still carry their own areas, so the net's diffusion is counted about one
+and a half times: summed over the terminals on RBL0, that netlist holds 18.2
+um2 of n diffusion and 18.4 um2 of p diffusion, where the distributed one
+holds 11.9 and 12.1 um2. RBL3, with four shorted dummies, holds 4.5 and 2.6
+um2 in both. The extra junction capacitance made RBL0 to RBL2 about 2 % heavy against RBL3
 and RBLR. The wire and plate capacitances of the two netlists agree
 (3,206 fF in all, and the same on every bitline and SUM node).
 

@@ -57,7 +57,7 @@ The drawn blocks, from the same run:
 | signoff/comparator.toml | DRC, LVS, extraction | decision_time: CLKC to a decision with 1 mV in, extracted | 2.39 ns (worst corner), limit 5 ns | SIGNOFF PASS |
 | signoff/shift_add.toml | DRC, LVS, extraction, the planted layout slip caught by LVS | residue, transfer_dac_balance, transfer_dac_balance_high on the extracted core | 0.86 (fs_hot), -1.46 (fs_hot), -1.32 (ss_cold) MAC units, limits 1, 2 and 2 | SIGNOFF PASS |
 
-Magic's netlist as the sign-off writes it counts the diffusion of every shorted dummy switch twice, which made the pad bitlines about 2 % heavy and missed those three rows (1.09, -2.78 and -2.27 MAC units). Both configurations therefore name the project's own extraction of the core as its extracted netlist, with distributed junction areas; signoff checks that it matches the schematic and holds at least half of Magic's capacitance (the two hold the same 3,206 fF of wiring).
+In Magic's netlist as the sign-off writes it, one shorted dummy switch on each pad bitline carries the bitline's whole diffusion while the other terminals keep their own, which made the pad bitlines about 2 % heavy and missed those three rows (1.09, -2.78 and -2.27 MAC units). Both configurations therefore name the project's own extraction of the core as its extracted netlist, with distributed junction areas; signoff checks that it matches the schematic and holds at least half of Magic's capacitance (the two hold the same 3,206 fF of wiring).
 
 The planted fault in signoff/silver_tally.toml (the sign column's transfer switches driven like the others, planted in the schematic and in the layout alike, since the benches simulate the drawn core) was caught by transfer_dac_balance, and the one in signoff/shift_add.toml by LVS. In the run of 17:19 the first fault was still planted in the schematic alone and was not caught; that run ended SIGNOFF FAIL for silver_tally. The crossed corners (doc/crossed_corners.rst), the energy breakdown (doc/energy.rst) and the CPU time of every bench (doc/cpu_time.rst) each name their own runs.
 
