@@ -169,10 +169,10 @@ two to five other ngspice processes:
 CI
 --
 
-Two runs of `bash .ci/run`, each in a fresh clone with an empty HOME and
-nothing else on the machine, on 2026-12-20, the first two with the drawn
-shift_add in every bench. Their decks were the same: the second commit
-changed only the planted sign-column fault and the docs.
+Three runs of `bash .ci/run`, each in a fresh clone with an empty HOME and
+nothing else on the machine, on 2026-12-20, the first three with the drawn
+shift_add in every bench. The decks of the first two were the same: the
+second commit changed only the planted sign-column fault and the docs.
 
 - 17:19 to 18:06: 46.5 minutes of wall time and 269 minutes of user CPU.
   SIGNOFF PASS for the comparator and for shift_add, SIGNOFF FAIL for
@@ -183,8 +183,13 @@ changed only the planted sign-column fault and the docs.
 - 18:48 to 19:33: 44.3 minutes of wall time and 264 minutes of user CPU,
   exit 0. SIGNOFF PASS for the comparator and for shift_add, SIGNOFF OPEN
   for silver_tally, with the fault caught.
+- 19:37 to 20:23, on the commit that writes the extracted core's capacitors
+  in one order (below): 46.2 minutes of wall time and 270 minutes of user
+  CPU, exit 0, with the same three verdicts and both faults caught. At most
+  eight ngspice processes, the largest 2.13 GB, all together at most
+  14.0 GB.
 
-In both, at most eight ngspice processes ran at once (sampled every 10 s),
+In the first two, at most eight ngspice processes ran at once (sampled every 10 s),
 the largest process held 2.13 GB (the energy deck, with sar_ctrl as
 transistors), every other whole-circuit process about 1.67 GB, and all
 ngspice processes together at most 13.8 and 14.3 GB. Building, the tests,
@@ -258,9 +263,9 @@ signoff starts the runs in an order of its own, which follows the
 specification's rows: write_hold, main, mac, latency and offset, then
 ripple. The three ripple runs, the longest, start once main's first three
 runs and latency have ended, 11 to 12 minutes into the spec check, and run
-alone on three cores once mac has ended (32 minutes in). Their 30.5 minutes
-in the second run against 33.3 in the first decide whether the whole run
-ends under 45 minutes, so the budget has less than a minute of margin. The
+alone on three cores once mac has ended (32 minutes in). Their length (30.5
+minutes in the second run, 33.3 in the first) decides whether the whole run
+ends under 45 minutes: one of the three runs did, two did not. The
 run before these two (13:10 to 13:58, 47.7 minutes, 277 CPU-minutes,
 schematic of shift_add in the benches) started the spec check 4.8 minutes
 in, because signoff/shift_add.toml simulated Magic's netlist of one device a

@@ -13,7 +13,7 @@ A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. Th
 
 ## Results
 
-Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (18:48 to 19:33, 44.3 minutes on 8 cores; a run of 17:19 to 18:06 on the same decks took 46.5 minutes, doc/cpu_time.rst). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
+Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-20 (19:37 to 20:23, 46.2 minutes on 8 cores; the runs of 17:19 and 18:48 before it took 46.5 and 44.3 minutes, doc/cpu_time.rst). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
 
 | Row of the specification | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -23,10 +23,10 @@ Unless a row says otherwise, the figures come from one run of `bash .ci/run` in 
 | mac_patterns: sixteen patterns, extracted core | 1 LSB | 1 | tt, ss_cold, ff_hot | met |
 | conversion_time: START edge to DONE, sar_ctrl as transistors, extracted core | 200 ns | 181.50 | ss_cold at -20 and 85 C | met |
 | comparator_offset: sigma of 40 mismatch samples, extracted comparator | 3 mV | 1.53 | tt | met |
-| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 (tt), 1 (ss_cold, ff_hot) | tt, ss_cold, ff_hot | met |
+| supply_ripple: 20 mV at 25 MHz on VDD, code shift of eight patterns | 1 LSB | 0 (tt, ss_cold), 1 (ff_hot) | tt, ss_cold, ff_hot | met |
 | supply_ripple_50mv (stretch): 50 mV | 1 LSB | 0 (tt), 1 (ss_cold, ff_hot) | tt, ss_cold, ff_hot | met (printed, gates nothing) |
 | energy: one conversion on its worst pattern, sar_ctrl as transistors | 20 pJ | 31.5 (25.3 on the schematic, CI run of 13:10) | tt | missed, pending |
-| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.90 (ss_cold), 8.65 (tt), 10.54 (ff_hot) | tt, ss_cold, ff_hot | met |
+| lsb_at_comparator: last DAC step on all-rows-on and all-rows-off patterns | at least 6 mV | 6.91 (ss_cold), 8.66 (tt), 10.55 (ff_hot) | tt, ss_cold, ff_hot | met |
 | read_stack_saturation: Vds less Vdsat of the replica read port at the end of the window | at least 0 mV | 613 | ss_cold | met |
 | model_agreement, model_inl (stretch) | 1 LSB, 0.5 LSB | not built | | pending |
 | logic_bench, flow_routing, flow_setup, flow_hold | | not built | | pending |
@@ -37,8 +37,8 @@ Rows of our own, from the same run:
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | read_stack_saturation_ff_hot | at least 0 mV | 213 | ff_hot | met |
-| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.69 (ss_cold), 3.61 (tt), 3.57 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
-| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | 0.24 (ff_hot), 0.22 (tt), 0.16 (ss_cold) | tt, ss_cold, ff_hot | met |
+| column_gain: charge per on cell of a column capacitor against b4 from the replica, signed | -1.25 to 1.25 % | 3.69 (ss_cold), 3.62 (tt), 3.58 (ff_hot) | tt, ss_cold, ff_hot | missed, pending |
+| sum_residue: SUMP less SUMN after XFER at MAC = 0, in MAC units | -1 to 1 | 0.25 (ff_hot), 0.22 (tt), 0.16 (ss_cold) | tt, ss_cold, ff_hot | met |
 | sum_residue_main: the same on main | -1 to 1 | 0.35 (fs_hot) | all five | met |
 | transfer_residue_block: shift_add alone at MAC = 0, extracted core | -1 to 1 | 0.86 (fs_hot) | all five | met |
 | transfer_dac_balance, _high: the columns against the DAC at MAC = -128 and 112, extracted core | -2 to 2 | -1.46 (fs_hot), -1.32 (ss_cold) | all five | met |
