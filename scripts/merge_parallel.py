@@ -79,16 +79,8 @@ def _fmt(x):
 def merge(lines):
     """Return the merged netlist as a list of lines (without newlines)."""
     out = []          # lines, or group keys in order of first appearance
-    groups = {}       # key -> dict(kind, nets, params, count, sums)
-    joined = []
-    for raw in lines:
-        line = raw.rstrip("\n")
-        if line.startswith("+"):
-            if not joined:
-                raise NetlistError(f"continuation with nothing before it: {line!r}")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    groups = {}       # key -> dict(nets, model, rest, count, and for a MOS sums, edge)
+    joined = _join(lines)
     caps = []
     for line in joined:
         tokens = line.split()
@@ -180,10 +172,13 @@ def merge(lines):
 
 
 def _join(lines):
+    """Lines with their '+' continuations joined on."""
     joined = []
     for raw in lines:
         line = raw.rstrip("\n")
-        if line.startswith("+") and joined:
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"continuation with nothing before it: {line!r}")
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
