@@ -59,7 +59,7 @@ mismatch: build/cases/mismatch.spice
 # Crossed corners: the short block benches once at the crossings of the
 # specification's ranges (not part of CI; the record is doc/crossed_corners.rst)
 CROSSED := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_cold_lowcap,ff_hot_highcap
-CROSSED_BENCHES := write_busy read_port tgate_track shift_add_residue rwl_droop sar_ctrl_check
+CROSSED_BENCHES := write_busy read_port tgate_track shift_add_residue shift_add_skew rwl_droop sar_ctrl_check
 .PHONY: crossed
 crossed: all
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j 2 | tee build/crossed.log

@@ -59,13 +59,22 @@ then gave 0.15, -1.01 and 1.39. The case is kept as a row: the three
 shift_add_residue rows run at the five corners in CI, and ff_hot_lv stays in
 this record.
 
+vrwl_droop_pattern missed its 2 mV at ff_hot_lv and ff_hot_highcap (2.45 and
+2.82 mV), as it did at the locked ff_hot corner. The dummy loads of the
+inactive rows drew more of the boost's charge than a real row, and fast
+devices at 85 C widened the gap. The dummies are now L = 2 um and the replica
+runs at 1.1 IBIAS (doc/failures/dummy_row_load.rst), and the row holds at
+every crossing below.
+
 Results
 -------
 
-Runs of 2026-12-20 (`signoff sim signoff/crossed/crossed.toml BENCHES --corner ...` and
-`signoff sim signoff/crossed/comparator.toml decision --corner ...`), schematic of
-shift_add and the front end, extracted comparator, except the three rows
-that name the extracted core.
+All of the following come from one run of `make crossed` on 2026-12-20
+(22:26 to 22:34, 8.2 minutes with two processes at a time), with the
+shift_add_skew bench run the same way at 22:40
+(`signoff sim signoff/crossed/crossed.toml shift_add_skew --corner ...`).
+shift_add and the comparator are simulated from their extracted layouts,
+the other blocks from their schematics. Every row holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -77,48 +86,41 @@ that name the extracted core.
      - ff_cold_hv
      - ss_cold_lowcap
      - ff_hot_highcap
-   * - shift_add_residue, residue_mac
-     - 0.06
-     - 0.16
-     - 0.15
-     - 0.11
-     - 0.09
-     - 0.17
-   * - shift_add_residue, dac_error_low_mac
-     - 0.65
-     - -0.25
-     - -1.01
-     - -0.32
-     - 0.17
-     - -0.68
-   * - shift_add_residue, dac_error_high_mac
-     - -0.36
-     - 0.15
-     - 1.39
-     - 0.68
-     - 0.07
-     - 1.06
-   * - shift_add_residue on the extracted core, residue_mac (limit 1)
+   * - shift_add_residue, residue_mac (limit 1)
      - 0.38
      - 0.60
      - 0.84
      - 0.63
      - 0.49
      - 0.72
-   * - the same, dac_error_low_mac (limit 2)
+   * - shift_add_residue, dac_error_low_mac (limit 2)
      - 0.83
      - -0.35
      - -1.76
      - -0.48
      - 0.15
      - -0.87
-   * - the same, dac_error_high_mac (limit 2)
+   * - shift_add_residue, dac_error_high_mac (limit 2)
      - -1.03
      - -0.30
      - 1.09
      - 0.09
      - -0.83
      - 0.63
+   * - shift_add_skew, skew_error_mac (limit 1)
+     - -0.076
+     - -0.074
+     - 0.014
+     - -0.049
+     - -0.055
+     - -0.041
+   * - shift_add_skew, skew_error_rsts_mac (limit 1)
+     - -0.124
+     - -0.084
+     - -0.087
+     - -0.123
+     - -0.082
+     - -0.125
    * - tgate_track, track_error_mv (limit 2)
      - 0.057
      - 0.25
@@ -134,20 +136,13 @@ that name the extracted core.
      - 2.37
      - 1.86
    * - rwl_droop, vrwl_droop_mv (limit 10)
-     - 0.70
-     - -2.98
-     - 0.01
-     - 2.10
-     - 0.24
-     - 0.90
-   * - rwl_droop, vrwl_droop_diff_mv (limit 2), first dummies
-     - 1.45
-     - 0.71
-     - 2.45
-     - 1.42
-     - 1.41
-     - 2.82
-   * - rwl_droop, vrwl_droop_diff_mv (limit 2), dummies at L = 2 um, replica at 1.1 IBIAS
+     - 1.14
+     - -2.16
+     - 0.86
+     - 2.68
+     - 0.57
+     - 2.29
+   * - rwl_droop, vrwl_droop_diff_mv (limit 2)
      - 0.56
      - 0.34
      - 0.61
@@ -155,26 +150,26 @@ that name the extracted core.
      - 0.27
      - 1.58
    * - rwl_droop, k_mv
-     - 49.9
-     - 47.8
-     - 53.9
-     - 57.1
-     - 45.0
-     - 58.1
+     - 52.6
+     - 50.6
+     - 56.7
+     - 59.6
+     - 47.2
+     - 60.8
    * - read_port, early_voltage_v
-     - 30.6
+     - 31.1
+     - 35.0
      - 34.6
-     - 34.3
-     - 30.6
-     - 29.8
-     - 34.7
+     - 31.0
+     - 30.3
+     - 35.0
    * - read_port, stack_margin_mv at 0.55 V
-     - 344
-     - 290
-     - 289
-     - 342
-     - 353
-     - 280
+     - 339
+     - 282
+     - 283
+     - 337
+     - 348
+     - 273
    * - write_busy, write_busy_errors (limit 0)
      - 0
      - 0
@@ -190,18 +185,7 @@ that name the extracted core.
      - 1, 1
      - 1, 1
 
-vrwl_droop_pattern missed its 2 mV at ff_hot_lv and ff_hot_highcap, as it
-did at the locked ff_hot corner: the dummy loads of the inactive rows drew
-more of the boost's charge than a real row, and fast devices at 85 C widened
-the gap. With the dummies shortened to L = 2 um and the replica at 1.1 IBIAS
-(doc/failures/dummy_row_load.rst), rwl_droop was run again at the six
-crossings (`signoff sim signoff/crossed/crossed.toml rwl_droop`, 13:05 on
-2026-12-20) and the row holds at every one, 1.58 mV at most. The other
-benches, and the other rwl_droop rows of the table, are from the first run
-and were not run again after those changes. The three shift_add_residue rows on the extracted core (the project's own
-extraction with distributed junction areas and merged fingers,
-doc/failures/dummy_diffusion.rst) were run at the six crossings with
-`signoff sim signoff/crossed/crossed.toml shift_add_residue` at 16:25 on
-2026-12-20, and hold at every one; the closest is the DAC balance at
-ff_hot_lv, -1.76 MAC units against 2. The early voltage is at least 30 V where the plan asks
-for it (the fast and hot corners); at ss_cold_lowcap it is 29.8 V.
+The closest to a limit are the DAC balance at ff_hot_lv (-1.76 MAC units
+against 2) and the droop difference at ff_hot_highcap (1.58 mV against 2).
+The early voltage is at least 30 V at every crossing, 30.3 V at
+ss_cold_lowcap being the lowest.

@@ -30,8 +30,13 @@ First review
        cycle 3 behind a NOR interlock in shift_add (XFER reaches the
        switches only while TRKB and RSTS are low). DONE comes on cycle 9.
      - latency bench at ss_cold at -20 C and 85 C (conversion_ns and its
-       code); sar_ctrl's Icarus test checks the order of the outputs. A
-       shift_add bench with skewed control edges is not built yet (pending).
+       code); sar_ctrl's Icarus test checks the order of the outputs; the
+       shift_add_skew bench runs MAC = 112 with XFER 2 ns ahead of TRKB and
+       RSTS, and with RSTS 10 ns late, against the normal order
+       (transfer_interlock and transfer_interlock_rsts, at most 1 MAC unit
+       at tt, ss_cold and ff_hot on the extracted core). With the interlock
+       taken out of a copy of the schematic, the bench read -3.28 and
+       -26.5 MAC units at tt (run by hand on 2026-12-20).
    * - 2
      - ff_hot with c3 = 8. A cascode read port leaves the wordline device
        with an Early voltage of a few volts, worth 2.6 MAC units.
@@ -67,15 +72,17 @@ First review
        dummy switch unit beside every pad unit so every bitline carries 32
        capacitor units and 32 switch units, a comparator sized for about
        1 mV sigma.
-     - comparator_offset (40 mismatch samples); column_gain_error_pct of the
-       mac bench at tt, ss_cold and ff_hot, a row of our own. The extracted
-       core and the mismatch run of mac are not built yet (pending).
+     - comparator_offset (40 mismatch samples, extracted comparator);
+       column_gain_error_pct of the mac bench at tt, ss_cold and ff_hot on
+       the extracted core, a row of our own; `make mismatch`, ten seeds of
+       four whole conversions at tt (doc/mismatch.rst).
    * - 6
      - MAC = -128 on the extracted core with column 3 drawn and the DAC
        units left as a schematic.
      - moderate
      - Every capacitor of the five bitlines in one array inside shift_add.
-     - mac_patterns on the extracted core, not built yet (pending).
+     - mac_patterns on the extracted core; transfer_dac_balance and
+       transfer_dac_balance_high on the extracted core at five corners.
    * - 7
      - ss_cold. Standard-threshold transmission gates leave a dead zone near
        0.9 V, so the DAC lags the columns by about 2 %.
@@ -109,8 +116,10 @@ First review
        RSTS close, on reset too; one flop a decision with DP and DN from its
        two outputs.
      - sar_ctrl's Icarus reset test with RST_N at cycles 1, 3 and 6 and
-       START while busy. The main bench case with a reset inside a
-       conversion is not built yet (pending).
+       START while busy; the reset_recovery bench, the whole circuit with
+       START again at cycle 5 of one conversion and RST_N low at cycle 5 of
+       the next, then a new conversion (reset_code_error_lsb at tt, ss_cold
+       and ff_hot).
    * - 11
      - The ripple bench as first planned needs 408 conversions, an hour on
        eight cores.

@@ -10,10 +10,12 @@ simulation has already run and can not be reused" and drives nothing, so
 every transient after the first converts nothing. No way round it was found
 in ngspice 45.
 
-Fix. mac and ripple are command benches. scripts/spice_runs.py writes one deck
-for each weight set and ripple level from the same bench deck, runs them as
-separate ngspice processes one after another (one thread each, about 1.9 GB
-each), and gathers their codes. The weights are still set by initial conditions.
+Fix. mac and ripple first became command benches that ran one ngspice process
+for each weight set and ripple level, one after another. They are now plain
+decks again, one process for each corner: the first weight set is set by
+initial conditions, the second is written through the write path inside the
+same transient, and the ripple level steps between conversions
+(scripts/stimulus.py), so no transient is ever reset.
 
 A second fault of the same view showed in the first runs with the rail
 decoupling: the Icarus shim printed "time reversal in Icarus Shim VPI" 3 to 29
