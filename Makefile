@@ -29,18 +29,20 @@ test: all
 clean:
 	rm -rf build
 
-# bench stimulus from the pattern files
+# bench stimulus from the pattern files; the decks with sar_ctrl in d_cosim
+# take time steps of up to 1 ns (doc/cpu_time.rst)
+COSIM_STEP := --max-step 1n
 CASES := build/cases/main.spice build/cases/mac.spice build/cases/ripple.spice \
 	build/cases/energy.spice build/cases/latency.spice build/cases/mismatch.spice
 netlists: $(CASES)
 build/cases/main.spice: tests/cases/main_patterns.txt scripts/stimulus.py scripts/conversions.py
-	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --write --residue --late-act 1=0000000000000001
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) $(COSIM_STEP) --write --residue --late-act 1=0000000000000001
 build/cases/mac.spice: tests/cases/mac_patterns.txt scripts/stimulus.py scripts/conversions.py
-	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --lsb --residue --gain --stack
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) $(COSIM_STEP) --lsb --residue --gain --stack
 build/cases/ripple.spice: tests/cases/ripple_patterns.txt scripts/stimulus.py scripts/conversions.py
-	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) --ripple
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) $(COSIM_STEP) --ripple
 build/cases/mismatch.spice: tests/cases/mismatch_patterns.txt scripts/stimulus.py scripts/conversions.py
-	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)
+	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@) $(COSIM_STEP)
 build/cases/energy.spice: tests/cases/energy_patterns.txt scripts/stimulus.py scripts/conversions.py
 	$(PYTHON) scripts/stimulus.py --patterns $< --out $(basename $@)
 build/cases/latency.spice: tests/cases/latency_patterns.txt scripts/stimulus.py scripts/conversions.py

@@ -13,15 +13,12 @@ cdecap vdd vdd_esr 200p
 resr vdd_esr 0 1
 
 .option reltol=1e-3
-* reltol 1e-3 against 1e-4 on a two-conversion deck of the mac bench at tt:
-* SUM residue 0.016 against 0.008 MAC units, last DAC step 8.50 against
-* 8.47 mV, at 163 against 305 s of CPU (doc/cpu_time.rst).
-* KLU makes this deck about four times faster. ngspice cuts trtol to 1 when
-* XSPICE devices are present, and xtrtol sets it back. At 7 the comparator
-* latch was integrated too coarsely and took a +8.5 mV residue as negative in
-* the ripple bench; 3 decides it right, and bypass then saves about a quarter
-* of the transient (doc/failures/decision_tolerance.rst).
-.options klu xtrtol=3 bypass=1
+* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol sets it
+* back. At 7 the comparator latch read a +8.5 mV residue as negative. At 4,
+* with vntol 10 uV, abstol 10 pA and time steps of at most 1 ns, the whole mac
+* and ripple decks at tt read the codes they read at 3, but for one decision
+* on a zero residue each, at 15 % less CPU (doc/cpu_time.rst).
+.options klu xtrtol=4 bypass=1 vntol=1e-5 abstol=1e-11
 .control
 set num_threads=1
 .include $ROOT/build/cases/main.control.spice

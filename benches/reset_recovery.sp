@@ -94,12 +94,12 @@ rwdata3 write_idle wdata3 500
 + v(xdut.xarray.xbit15_2.q)={vdd} v(xdut.xarray.xbit15_2.qb)=0 v(xdut.xarray.xbit15_3.q)=0 v(xdut.xarray.xbit15_3.qb)={vdd}
 
 .option reltol=1e-3
-* KLU, xtrtol and bypass as in the mac bench
-.options klu xtrtol=3 bypass=1
+* solver and tolerances as in the mac bench
+.options klu xtrtol=4 bypass=1 vntol=1e-5 abstol=1e-11
 .control
 set num_threads=1
 save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.sump) v(xdut.sumn)
-tran 0.1n 805n 0 0.5n uic
+tran 0.1n 805n 0 1n uic
 
 * Codes at cycle 9.6 of the first, third and fourth conversions
 meas tran vdd_first find v(vdd) at=262n

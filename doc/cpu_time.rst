@@ -3,24 +3,38 @@ CPU time of the benches
 
 Every whole-circuit deck runs one ngspice process for each corner, saves
 only the vectors its measures read, and runs at reltol 1e-3 with KLU. The
-decks with sar_ctrl in d_cosim (main, mac, ripple, mismatch) also set
-``xtrtol=3`` and ``bypass=1``. signoff runs at most eight ngspice processes
-at once on an 8-core machine, one thread each.
+decks with sar_ctrl in d_cosim (main, mac, ripple, reset_recovery, mismatch)
+also set ``xtrtol=4 bypass=1 vntol=1e-5 abstol=1e-11`` and take time steps of
+at most 1 ns. signoff runs at most eight ngspice processes at once on an
+8-core machine, one thread each.
 
 Where the time goes
 -------------------
 
-A whole-circuit process holds about 2,300 kit transistors and 10,000
-equations. About three quarters of its CPU goes to evaluating the devices:
-in a 275 ns copy of the ripple deck at tt, 84 of the 108 s of the transient
-were spent loading the matrix, 9 s factoring it and 2.4 s solving it
-(ngspice's ``rusage``, 2026-12-20).
-Saving only the measured nodes cut nothing from the peak memory: the
-1.65 GB of a d_cosim deck is held before the transient starts, because the
-kit's transistor models sit inside a subcircuit per device with
-instance-dependent parameters, so every instance carries its own copy of the
-model bins (about 0.55 MB an instance in a deck of tgates alone, run by hand
-on 2026-12-20). The decks with sar_ctrl as transistors hold 2.2 to 2.5 GB.
+A whole-circuit process holds 2,268 kit transistors (1,063 in cim_array,
+733 in read_frontend, 218 in sar_ctrl's drivers, 187 in the extracted
+shift_add, 35 in the comparator and 32 in the bench's loads, counted in the
+ripple deck at tt) and about 10,200 equations. About three quarters of its
+CPU goes to evaluating the devices: in a 275 ns copy of the ripple deck at
+tt, 84 of the 108 s of the transient were spent loading the matrix, 9 s
+factoring it and 2.4 s solving it (ngspice's ``rusage``, 2026-12-20).
+
+Saving only the measured nodes cut nothing from the peak memory. The 1.67 GB
+of a d_cosim deck is held once the netlist is read, before the transient
+starts. The kit puts each transistor model, with its 48 bins, inside a
+subcircuit whose parameters depend on the instance (l = {l}, w = {w}), and
+ngspice 45 drops the bins that an instance does not use only after it has
+expanded every subcircuit and substituted its parameters, so for a moment
+every kit transistor carries all 48. A deck of 50 and one of 200 nfet_01v8
+alone held 58 and 174 MB, 0.77 MB an instance, and ngspice's own count after
+reading the 200 (``rusage space``) was 169 MB of a 176 MB peak, so the memory
+is held rather than fragmented. Raising the allocator's trim and mmap
+thresholds changed nothing, nor did the compatibility mode without its 'a',
+and without any compatibility mode the instance took 0.99 MB (runs by hand on
+2026-12-20). Under 1 GB a process would take fewer than about 1,200 kit
+transistors, so the budget of 1 GB a process is out of reach for the whole
+circuit with this kit and simulator (signoff/pending, row memory). The decks
+with sar_ctrl as transistors hold 2.2 to 2.5 GB.
 
 reltol was chosen on a two-conversion deck of the mac bench at tt (MAC = 0
 and one pattern of set A), run with `signoff sim` on 2026-12-20:
@@ -75,7 +89,7 @@ Truncation tolerance, bypass and KLU
 ngspice cuts trtol to 1 once XSPICE devices are in a deck, and the decks
 used to set it back to 7 with ``xtrtol``. At 7 the comparator latch was
 integrated too coarsely and read a +8.5 mV residue as negative in the ripple
-bench (doc/failures/decision_tolerance.rst), so these decks now run at 3. On
+bench (doc/failures/decision_tolerance.rst), so these decks ran at 3, and now run at 4 (below). On
 a two-conversion copy of the ripple deck, run side by side at tt,
 ``bypass=1`` took the run from 184 to 155 s. It read -6 and -7 where the
 run without it read -6 and -6; the one bit that differs is b1 of the
@@ -88,13 +102,87 @@ ss_cold took 277 s against 492 s before, with the same bit errors (0), and
 rwl_droop about 175 s a corner against 330 to 660 s, with the same droop
 figures.
 
-A truncation tolerance of 4 in place of 3 would take about a tenth off a
-d_cosim deck: a two-conversion copy of the mac deck at tt, run in turn with
-each setting (two runs each, whole-process figures, 2026-12-20), took a
-median of 187 s of CPU at 4 against 208 s at 3 (ratio 0.90, from 0.84 to 0.96). It was not
-taken: 4 is one step from the 7 that decided wrong, and the margin of the
-comparator's decisions is worth more than the four minutes it would save
-the ripple runs.
+Where a conversion's time points go
+------------------------------------
+
+A two-conversion copy of the ripple deck at tt (470 ns, run by hand with the
+sign-off's start-up file on 2026-12-20) took 2,796 accepted and 622 rejected
+time points and 12,691 iterations, 108 s of transient, 79 s of it loading the
+matrix. Each clock edge, rising or falling, costs 40 to 50 time points in
+the 5 ns after it: steps of 1 to 7 ps where the clock, the bridges of the
+d_cosim view and the kit drivers switch, then 100 to 200 ps for about 4 ns
+while the package inductance and the on-chip decoupling settle. Between
+edges the steps sat at the 0.5 ns cap. Without the package inductance the
+same copy took 14 % fewer iterations, but the ripple row needs a real source
+impedance, so it stays in every whole-circuit deck. Setting the bridges'
+delays to 1 ps changed nothing (12,599 iterations).
+
+Side by side on the same copy, each change alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Rejected points
+     - CPU
+   * - xtrtol 3, 0.5 ns cap (before)
+     - 12,691
+     - 622
+     - 149 s
+   * - time steps of up to 1 ns
+     - 12,290
+     - 665
+     - 141 s
+   * - xtrtol 4
+     - 11,765
+     - 487
+     - 141 s
+   * - vntol 10 uV, abstol 10 pA
+     - 12,201
+     - 620
+     - 143 s
+   * - xtrtol 4 and the 1 ns cap
+     - 11,243
+     - 553
+     - 140 s
+
+The decks now take all four. Before they were taken, the whole mac and
+ripple decks at tt and the main deck at fs_hot were run with both settings,
+side by side (run by hand from the sign-off's own decks, 22:44 to 23:07 on
+2026-12-20, with four to seven other simulations on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU before
+     - CPU after
+     - Codes
+     - Figures after (before)
+   * - mac at tt
+     - 1,043 s
+     - 882 s
+     - the same, but pattern 10 (MAC = -64) read -16 where it read -17
+     - code error 1 (1) LSB, lsb_mv 8.61 (8.66), sum residue 0.20 (0.21)
+       MAC units, stack margin 433 (430) mV, column gain 3.63 (3.62) %
+   * - ripple at tt
+     - 1,358 s
+     - 1,143 s
+     - the same, but quiet pattern 5 (MAC = -64) read -16 where it read -17
+     - code shift 1 (0) LSB at 20 mV and 1 (0) at 50 mV
+   * - main at fs_hot
+     - 355 s
+     - 309 s
+     - the same
+     - code error 1 (1) LSB, sum residue 0.31 (0.35 in CI) MAC units
+
+Both codes that moved belong to MAC = -64, a multiple of four, whose residue
+before the last decision is zero, so -16 and -17 are both right. The ripple
+bench now reads that pattern's quiet and rippled codes on either side of the
+threshold, and code_shift_lsb reads 1 where it read 0. The conversion with
++8.5 mV at its last decision that read the wrong sign at xtrtol 7 (ripple
+pattern 6, MAC = -24) read -6 quiet and at both ripple levels.
 
 The drawn shift_add in the benches
 ----------------------------------

@@ -62,3 +62,10 @@ Fix. The decks of the whole circuit with sar_ctrl in d_cosim (main, mac,
 ripple, mismatch) run at `xtrtol=3`, one step inside the last setting that
 decided right, and with `bypass=1`, which took about a quarter off the
 transient and kept the decision. The comparator itself is unchanged.
+
+Later, the whole mac and ripple decks at tt were run at 4 (with vntol 10 uV,
+abstol 10 pA and time steps of at most 1 ns) beside the same decks at 3. The
+codes were the same but for one decision on a zero residue in each, and the
+conversion above read -6 quiet and at both ripple levels. The decks now run
+at 4, which takes about 15 % off each whole-circuit run and keeps the CI run
+inside its time budget (doc/cpu_time.rst).
