@@ -132,6 +132,13 @@ window opens, and the conversion reads the new weight. A write on a later edge
 of the conversion, including cycle 9, is ignored. The write wordline is open in
 the low phase of CLK.
 
+START while BUSY is high is ignored. RST_N low during a conversion opens the
+transfer and DAC switches first and closes the tracking switches half a cycle
+later, so that conversion gives no DONE and the next START converts
+normally. For example, with every weight at 7 and every row active, a reset at
+cycle 5 is followed by a conversion that reads 27 or 28 (MAC = 112 sits on a
+code threshold), the same as an undisturbed one.
+
 Figures
 -------
 
