@@ -10,7 +10,8 @@ codes.txt, written by the deck: `conversion K TAG v5 v4 v3 v2 v1 v0 vdd` with K 
 conversion number, v5..v0 the voltages of CODE5..CODE0 after DONE and vdd the
 supply at that instant. A bit is 1 above 0.7 vdd and 0 below 0.3 vdd. CODE5 is
 the sign of a 6-bit two's complement code. TAG is quiet, ripple20 or ripple50
-for `ripple` and any word for `codes`.
+for `ripple`, quiet or ripple20_P with P the ripple phase in degrees for
+`sweep`, and any word for `codes`.
 
 The ideal code is floor(MAC / 4), MAC being the sum of a_i W_i over the rows.
 """
@@ -147,6 +148,17 @@ def read_codes(path, conversions, tags=None):
     return found
 
 
+def sweep_phases(count):
+    """The phases in whole degrees of a sweep of count evenly spaced steps."""
+    if count < 1 or 360 % count:
+        raise InputError(f"{count} phases do not divide 360 degrees into whole degrees")
+    return [360 * step // count for step in range(count)]
+
+
+def sweep_tags(count):
+    return ["quiet", *(f"ripple20_{phase}" for phase in sweep_phases(count))]
+
+
 def code_error(conversions, found):
     return max(abs(code - conversions[index].code) for (index, _tag), code in found.items())
 
@@ -157,10 +169,26 @@ def code_shifts(conversions, found):
     return shift20, shift50
 
 
+def sweep_shifts(conversions, found, count):
+    """{K: [code shift at each phase]} against conversion K's quiet code."""
+    return {k: [found[(k, f"ripple20_{phase}")] - found[(k, "quiet")] for phase in sweep_phases(count)]
+            for k in range(conversions)}
+
+
+def sweep_table(conversions, found, shifts, count):
+    lines = ["code shift against the quiet code in LSB, by phase of the 20 mV ripple in degrees",
+             "conversion   MAC quiet" + "".join(f"{phase:>5}" for phase in sweep_phases(count))]
+    for conv in conversions:
+        lines.append(f"{conv.index:>10} {conv.mac:>5} {found[(conv.index, 'quiet')]:>5}"
+                     + "".join(f"{shift:>+5d}" for shift in shifts[conv.index]))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("mode", choices=("codes", "ripple"))
+    parser.add_argument("mode", choices=("codes", "ripple", "sweep"))
     parser.add_argument("--patterns", required=True)
+    parser.add_argument("--phases", type=int, default=8, help="phases of the 20 mV ripple, for sweep")
     parser.add_argument("--run", help="folder holding codes.txt (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
@@ -174,11 +202,16 @@ def main(argv=None):
         if args.mode == "codes":
             found = read_codes(codes_path, len(conversions))
             print(f"code_error_lsb = {code_error(conversions, found)}")
-        else:
+        elif args.mode == "ripple":
             found = read_codes(codes_path, len(conversions), RIPPLE_TAGS)
             shift20, shift50 = code_shifts(len(conversions), found)
             print(f"code_shift_lsb = {shift20}")
             print(f"code_shift_50mv_lsb = {shift50}")
+        else:
+            found = read_codes(codes_path, len(conversions), sweep_tags(args.phases))
+            shifts = sweep_shifts(len(conversions), found, args.phases)
+            print("\n".join(sweep_table(conversions, found, shifts, args.phases)))
+            print(f"code_shift_sweep_lsb = {max(abs(shift) for row in shifts.values() for shift in row)}")
     except InputError as error:
         print(f"conversions: {error}", file=sys.stderr)
         return 1

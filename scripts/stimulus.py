@@ -16,7 +16,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from conversions import InputError, read_patterns, weight_bits  # noqa: E402
+from conversions import InputError, read_patterns, sweep_phases, weight_bits  # noqa: E402
 
 PERIOD = 20e-9
 REPLICA_DEVICE = "xdut.xarray.xrep15.xmrw.msky130_fd_pr__nfet_01v8"
@@ -71,7 +71,7 @@ class Plan:
     def __init__(self, patterns, args):
         sets = list(dict.fromkeys(conv.weight_set for conv in patterns))
         by_set = {name: [conv for conv in patterns if conv.weight_set == name] for name in sets}
-        levels = RIPPLE_LEVELS if args.ripple else (("quiet", 0.0),)
+        levels = [(tag, pp) for tag, pp in RIPPLE_LEVELS if tag in args.levels] if args.ripple else (("quiet", 0.0),)
         self.first_weights = by_set[sets[0]][0].weights
         self.written_first = args.write
 
@@ -85,9 +85,19 @@ class Plan:
                 cycle += WRITE_CYCLES
             for tag, pp in levels:
                 for position, conv in enumerate(by_set[name]):
-                    self.slots.append((edge(cycle), conv, tag, pp, position))
-                    cycle += SLOT_CYCLES
+                    for label, phase in phases(tag, position, args):
+                        self.slots.append((edge(cycle), conv, label, pp, phase))
+                        cycle += SLOT_CYCLES
         self.stop = edge(cycle) + 5e-9
+
+
+def phases(tag, position, args):
+    """(tag, degrees) of each conversion of one pattern at one ripple level."""
+    if not args.phases:
+        return [(tag, 90 * (position % 4))]
+    if tag == "quiet":
+        return [(tag, 0)]
+    return [(f"{tag}_{phase}", phase) for phase in sweep_phases(args.phases)]
 
 
 def sources(plan, args):
@@ -141,9 +151,9 @@ def sources(plan, args):
     # last decisions and moved its code.
     if args.ripple:
         amplitude, phase = Pwl("0"), Pwl("0")
-        for time, _conv, _tag, pp, position in plan.slots:
+        for time, _conv, _tag, pp, degrees in plan.slots:
             amplitude.set(time - RIPPLE_LEAD, f"{pp:g}", ramp=2e-9)
-            phase.set(time - RIPPLE_LEAD, f"{90 * (position % 4)}")
+            phase.set(time - RIPPLE_LEAD, f"{degrees}")
         cards += amplitude.card("amplitude", "ripple_pp", ohms=1)
         cards += phase.card("phase", "ripple_phase", ohms=1)
     return "\n".join(cards) + "\n"
@@ -151,7 +161,7 @@ def sources(plan, args):
 
 def control(plan, args):
     lines = [f"tran 0.1n {ns(plan.stop)} 0 {args.max_step} uic"]
-    for time, conv, tag, _pp, _position in plan.slots:
+    for time, conv, tag, _pp, _phase in plan.slots:
         lines += measures(conv, time, tag, args)
     vectors = dict.fromkeys(["v(vdd)", *(f"v(code{bit})" for bit in range(6))])
     for line in lines:
@@ -234,6 +244,10 @@ def main():
     parser.add_argument("--out", required=True, help="output path without extension")
     parser.add_argument("--write", action="store_true", help="write the first weight set through the write path too")
     parser.add_argument("--ripple", action="store_true", help="run every pattern quiet and at two ripple levels")
+    parser.add_argument("--levels", nargs="+", choices=[tag for tag, _pp in RIPPLE_LEVELS],
+                        help="the ripple levels to run, with --ripple (default all three)")
+    parser.add_argument("--phases", type=int, metavar="N",
+                        help="run every pattern at N evenly spaced ripple phases at each rippled level, with --ripple")
     parser.add_argument("--lsb", action="store_true", help="measure the last DAC step on all-rows-on and all-rows-off patterns")
     parser.add_argument("--residue", action="store_true", help="measure the SUM residue after XFER on MAC = 0 patterns")
     parser.add_argument("--gain", action="store_true", help="measure each column's gain against the replica")
@@ -242,8 +256,13 @@ def main():
     parser.add_argument("--late-act", nargs="*", default=[], metavar="SLOT=BITS",
                         help="move ACT to BITS one cycle after the START edge of that slot")
     args = parser.parse_args()
+    if not args.ripple and (args.levels or args.phases is not None):
+        parser.error("--levels and --phases need --ripple")
+    args.levels = args.levels or [tag for tag, _pp in RIPPLE_LEVELS]
 
     try:
+        if args.phases is not None:
+            sweep_phases(args.phases)
         patterns = read_patterns(args.patterns)
     except InputError as error:
         raise SystemExit(f"stimulus: {error}") from None

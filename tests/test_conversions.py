@@ -140,3 +140,66 @@ def test_bad_weight_fails(tmp_path):
 def test_truncated_line_fails(tmp_path):
     (tmp_path / "codes.txt").write_text(line(0, "quiet", 2) + "conversion 1 quiet 0 0 0 0 0 1.8\n")
     fails(run("codes", CASES / "two.txt", tmp_path))
+
+
+# eight-phase sweep
+
+def run_sweep(folder, *options):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), "sweep", "--patterns", str(CASES / "two.txt"), "--run", str(folder), *options],
+        capture_output=True, text=True)
+
+
+def sweep_lines(quiet, shifts, phases=(0, 180)):
+    lines = []
+    for index, code in enumerate(quiet):
+        lines.append(line(index, "quiet", code))
+        lines += [line(index, f"ripple20_{phase}", code + shift) for phase, shift in zip(phases, shifts[index])]
+    return lines
+
+
+def sweep_figures(result):
+    assert result.returncode == 0, result.stderr
+    return dict(text.split(" = ") for text in result.stdout.splitlines() if " = " in text)
+
+
+def test_sweep_shift_by_pattern_and_phase(tmp_path):
+    write_codes(tmp_path, sweep_lines([2, -3], [(0, -1), (1, 0)]))
+    result = run_sweep(tmp_path, "--phases", "2")
+    assert sweep_figures(result) == {"code_shift_sweep_lsb": "1"}
+    rows = [text.split() for text in result.stdout.splitlines()[2:4]]
+    assert rows == [["0", "10", "2", "+0", "-1"], ["1", "-9", "-3", "+1", "+0"]]
+
+
+def test_sweep_of_eight_phases(tmp_path):
+    phases = range(0, 360, 45)
+    shifts = [(0, 0, 0, 0, 0, 0, 0, 0), (0, 0, 0, -2, 0, 0, 1, 0)]
+    write_codes(tmp_path, sweep_lines([2, -3], shifts, phases))
+    result = run_sweep(tmp_path)
+    assert sweep_figures(result) == {"code_shift_sweep_lsb": "2"}
+    assert result.stdout.splitlines()[1].split()[3:] == [str(phase) for phase in phases]
+
+
+@pytest.mark.parametrize("shifts", [[(2, 0), (0, -3)], [(0, -3), (2, 0)]])
+def test_sweep_worst_either_order(tmp_path, shifts):
+    write_codes(tmp_path, sweep_lines([2, -3], shifts))
+    assert sweep_figures(run_sweep(tmp_path, "--phases", "2")) == {"code_shift_sweep_lsb": "3"}
+
+
+def test_sweep_missing_phase_fails(tmp_path):
+    fails(run_sweep(write_codes(tmp_path, sweep_lines([2, -3], [(0, 0), (0, 0)])[:-1]), "--phases", "2"))
+
+
+def test_sweep_missing_quiet_fails(tmp_path):
+    lines = [text for text in sweep_lines([2, -3], [(0, 0), (0, 0)]) if " quiet " not in text]
+    fails(run_sweep(write_codes(tmp_path, lines), "--phases", "2"))
+
+
+def test_sweep_phase_outside_the_sweep_fails(tmp_path):
+    lines = sweep_lines([2, -3], [(0, 0), (0, 0)]) + [line(0, "ripple20_90", 2)]
+    fails(run_sweep(write_codes(tmp_path, lines), "--phases", "2"))
+
+
+@pytest.mark.parametrize("phases", ["7", "0", "eight"])
+def test_sweep_garbled_phase_count_fails(tmp_path, phases):
+    fails(run_sweep(write_codes(tmp_path, sweep_lines([2, -3], [(0, 0), (0, 0)])), "--phases", phases))

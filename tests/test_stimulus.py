@@ -168,3 +168,53 @@ def test_write_of_the_first_set_comes_before_its_conversions(tmp_path):
 def test_garbled_patterns_fail(tmp_path, text):
     result, _ = generate(tmp_path, text)
     assert result.returncode != 0
+
+
+# eight-phase sweep
+
+SWEEP = ("--ripple", "--levels", "quiet", "ripple20", "--phases", "8")
+
+
+def test_sweep_runs_quiet_once_then_every_phase_at_20mv(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS, *SWEEP)
+    assert result.returncode == 0, result.stderr
+    phases = ["0", "45", "90", "135", "180", "225", "270", "315"]
+    expected = [("0", "quiet"), ("1", "quiet")]
+    expected += [(k, f"ripple20_{phase}") for k in ("0", "1") for phase in phases]
+    expected += [("2", "quiet")] + [("2", f"ripple20_{phase}") for phase in phases]
+    assert re.findall(r'echo "conversion (\d+) (\w+) ', control(out)) == expected
+
+
+def test_sweep_phase_of_each_slot(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS, *SWEEP)
+    netlist = out.with_suffix(".spice").read_text()
+    amplitude, phase, start = (pwl_points(netlist, name) for name in ("amplitude", "phase", "start"))
+    # START rises 5 ns ahead of its edge, with a 0.15 ns ramp
+    starts = [at + 5 - 0.15 for at, level in start if level == "vdd"][::2]
+    assert len(starts) == 2 + 16 + 9
+    # a START edge every 200 ns from 70 ns, set B's after the 340 ns write
+    assert starts[:3] == pytest.approx([70, 270, 470])
+    assert starts[18] == pytest.approx(70 + 18 * 200 + 340)
+    held = [(level_at(amplitude, at), level_at(phase, at)) for at in starts]
+    assert held[:2] == [("0", "0"), ("0", "0")]
+    assert held[2:10] == [("0.02", str(degrees)) for degrees in range(0, 360, 45)]
+    assert held[10:18] == held[2:10]
+    assert held[18] == ("0", "0") and held[19:] == held[2:10]
+
+
+def test_sweep_of_two_phases_at_both_levels(tmp_path):
+    result, out = generate(tmp_path, TWO_SETS.split("weights B")[0], "--ripple", "--phases", "2")
+    assert result.returncode == 0, result.stderr
+    tags = re.findall(r'echo "conversion \d+ (\w+) ', control(out))
+    assert tags == ["quiet", "quiet", "ripple20_0", "ripple20_180", "ripple20_0", "ripple20_180",
+                    "ripple50_0", "ripple50_180", "ripple50_0", "ripple50_180"]
+
+
+@pytest.mark.parametrize("options", [
+    ("--ripple", "--phases"), ("--ripple", "--phases", "eight"), ("--ripple", "--phases", "0"),
+    ("--ripple", "--phases", "7"), ("--ripple", "--phases", "-8"), ("--ripple", "--levels"),
+    ("--ripple", "--levels", "ripple30"), ("--phases", "8"), ("--levels", "quiet")])
+def test_garbled_or_missing_sweep_option_fails(tmp_path, options):
+    result, out = generate(tmp_path, TWO_SETS, *options)
+    assert result.returncode != 0
+    assert not out.with_suffix(".spice").exists()
