@@ -257,41 +257,16 @@ two to five other ngspice processes:
 CI
 --
 
-Three runs of `bash .ci/run`, each in a fresh clone with an empty HOME and
-nothing else on the machine, on 2026-12-20, the first three with the drawn
-shift_add in every bench. The decks of the first two were the same: the
-second commit changed only the planted sign-column fault and the docs.
-
-- 17:19 to 18:06: 46.5 minutes of wall time and 269 minutes of user CPU.
-  SIGNOFF PASS for the comparator and for shift_add, SIGNOFF FAIL for
-  silver_tally: every row that failed was on the pending list, but the
-  planted sign-column fault was not caught, because it was planted in the
-  schematic alone while the benches had come to simulate the drawn core. It
-  is now planted in the schematic and the layout alike.
-- 18:48 to 19:33: 44.3 minutes of wall time and 264 minutes of user CPU,
-  exit 0. SIGNOFF PASS for the comparator and for shift_add, SIGNOFF OPEN
-  for silver_tally, with the fault caught.
-- 19:37 to 20:23, on the commit that writes the extracted core's capacitors
-  in one order (below): 46.2 minutes of wall time and 270 minutes of user
-  CPU, exit 0, with the same three verdicts and both faults caught. At most
-  eight ngspice processes, the largest 2.13 GB, all together at most
-  14.0 GB.
-
-In the first two, at most eight ngspice processes ran at once (sampled every 10 s),
-the largest process held 2.13 GB (the energy deck, with sar_ctrl as
-transistors), every other whole-circuit process about 1.67 GB, and all
-ngspice processes together at most 13.8 and 14.3 GB. Building, the tests,
-signoff/comparator.toml and signoff/shift_add.toml together took
-1.5 minutes, so the spec check of silver_tally started 1.5 minutes in. The
-figures of the two runs differ slightly (for example energy 31.514 against
-31.512 pJ, the ss_cold stack margin 612.9 against 613.0 mV, and the 50 mV
-ripple at ss_cold 0 against 1 LSB), although the decks are the same. The
-cause is the extraction: Magic writes the wiring capacitors of the same
-layout in another order on every run, and the order moves the simulator's
-rounding. The two runs' netlists hold the same devices and the same
-capacitors, in another order. scripts/merge_parallel.py now writes the
-capacitors sorted by their nets, and two extractions of the layout then give
-the same netlist byte for byte. The table is the run of 18:48.
+One run of `bash .ci/run` in a fresh clone with an empty HOME, with the
+locked limits beside it and nothing else on the machine, on 2026-12-21 from
+00:17 to 00:49: 31.8 minutes of wall time and 203 minutes of user CPU, exit 0.
+SIGNOFF PASS for the comparator and for shift_add, SIGNOFF OPEN for
+silver_tally, with both planted faults caught. At most eight ngspice
+processes ran at once (sampled every 10 s), every whole-circuit process held
+about 1.67 GB and the largest, the energy deck with sar_ctrl as transistors,
+2.13 GB; all ngspice processes together held at most 13.5 GB. Building, the
+tests, signoff/comparator.toml and signoff/shift_add.toml together took
+one minute.
 
 .. list-table::
    :header-rows: 1
@@ -303,60 +278,66 @@ the same netlist byte for byte. The table is the run of 18:48.
      - Started, ended (minutes into the run)
    * - ripple
      - 3
-     - 90.5 min
-     - 30.5 min
-     - 13.3, 43.7
+     - 64.5 min
+     - 21.8 min
+     - 9.6, 31.3
    * - mac
      - 3
-     - 73.6 min
-     - 24.8 min
-     - 5.8, 32.1
+     - 51.6 min
+     - 17.5 min
+     - 5.0, 23.9
    * - main
      - 5
-     - 44.7 min
-     - 9.4 min
-     - 1.4, 15.1
+     - 30.4 min
+     - 6.3 min
+     - 1.1, 11.1
    * - write_hold
      - 5
-     - 24.3 min
-     - 6.2 min
-     - 1.3, 7.5
+     - 21.2 min
+     - 5.4 min
+     - 1.0, 6.4
+   * - reset_recovery
+     - 3
+     - 11.8 min
+     - 4.0 min
+     - 12.9, 20.8
    * - rwl_droop
      - 3
-     - 10.0 min
-     - 3.4 min
-     - 16.9, 23.8
-   * - latency
-     - 2
-     - 6.1 min
-     - 3.1 min
-     - 9.9, 13.1
+     - 7.4 min
+     - 2.7 min
+     - 19.8, 24.3
    * - energy
      - 1
-     - 5.9 min
-     - 5.9 min
-     - 14.6, 20.5
+     - 4.8 min
+     - 4.8 min
+     - 10.7, 15.5
+   * - latency
+     - 2
+     - 4.7 min
+     - 2.5 min
+     - 7.1, 9.6
    * - offset
      - 40
-     - 3.0 min
+     - 2.2 min
      - 0.1 min
-     - 10.7, 13.3
-   * - shift_add_residue, write_busy, read_port_mismatch, sar_ctrl_check, tgate_track
-     - 50
-     - 3.7 min
-     - 0.6 min
-     - 15.1, 24.8
+     - 7.4, 9.6
+   * - write_busy, shift_add_residue, shift_add_skew, read_port_mismatch, sar_ctrl_check, tgate_track
+     - 53
+     - 3.6 min
+     - 0.5 min
+     - 11.1, 23.2
 
 signoff starts the runs in an order of its own, which follows the
-specification's rows: write_hold, main, mac, latency and offset, then
-ripple. The three ripple runs, the longest, start once main's first three
-runs and latency have ended, 11 to 12 minutes into the spec check, and run
-alone on three cores once mac has ended (32 minutes in). Their length (30.5
-minutes in the second run, 33.3 in the first) decides whether the whole run
-ends under 45 minutes: one of the three runs did, two did not. The
-run before these two (13:10 to 13:58, 47.7 minutes, 277 CPU-minutes,
-schematic of shift_add in the benches) started the spec check 4.8 minutes
-in, because signoff/shift_add.toml simulated Magic's netlist of one device a
-finger; the merged extraction took that configuration from two and a half
-minutes to half a minute. The ripple bench's 24 conversions and a write
-cannot be shared with mac, because benches share no results.
+specification's rows: write_hold, main, mac, latency and offset, then ripple.
+The three ripple runs, the longest, start once main's first runs and latency
+have ended, and their end sets the end of the whole run. With the d_cosim
+decks at xtrtol 4 and 1 ns steps, main's runs took 6.3 minutes at most
+against 9.4, so ripple started 9.6 minutes into the run instead of 13.3, and
+each ripple run took 21.8 minutes at most against 30.5.
+
+The three runs of 2026-12-20 before this change, each in a fresh clone on
+the same kind of machine, took 46.5 (17:19), 44.3 (18:48) and 46.2 (19:37)
+minutes of wall time and 264 to 270 minutes of user CPU, with ripple
+starting 13.3 minutes in. The figures of this run are the same, row for row,
+as those of a run of the same decks with `signoff run -j 5` beside three
+other simulations (23:10 to 23:53 on 2026-12-20).

@@ -128,7 +128,8 @@ First review
        patterns at four phases, the eight-phase sweep as a make target,
        reltol 1e-4 on decks that judge the SUM nodes.
      - CPU time of one conversion and CI's wall time, recorded in
-       doc/cpu_time.rst.
+       doc/cpu_time.rst; `make ripple-sweep`, every ripple pattern at eight
+       phases at tt, ss_cold and ff_hot, recorded in doc/ripple_sweep.rst.
 
 Second review
 -------------
