@@ -431,6 +431,15 @@ about 80 fF on RSTS and on the bitline restore line, and about 50 fF on each
 DP and DN line and its complement, some 2.4 pF in all, most of it switched
 once a conversion. The inverters inside shift_add pay for the complements
 (1.32 to 5.13 pJ), and sar_ctrl, whose drivers charge TRK, TRKB, XFER, RSTS
-and the DP and DN lines, for most of the rest (6.68 to 9.19 pJ). Shorter control
-lines, with the slices stacked in rows rather than side by side, are the
-largest cut left, beside the boost units and the comparator above.
+and the DP and DN lines, for most of the rest (6.68 to 9.19 pJ).
+
+A review of the drawn core then found that stacking the slices in rows does
+not shorten these lines, because each part's switches sit under its own
+columns and every line must still reach all 86 columns, and that fewer switch
+units are ruled out by tracking at ss_cold and by the waiting DAC's leak. The
+cuts in reach (the comparator's input pair sized for 2 mV sigma, the boost
+switch's drain kick, precharge held while idle, wider line spacing and
+drivers sized to their lines) would give about 25 to 27 pJ. Meeting 20 pJ
+needs the core itself to shrink, with a smaller unit capacitor or a tighter
+column pitch, which is to be shown on paper and in one extracted run of
+shift_add_residue and this bench before it is taken.
