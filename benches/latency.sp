@@ -5,11 +5,7 @@ silver-tally latency: START edge to DONE with sar_ctrl as transistors
 .include $ROOT/build/cases/latency.spice
 
 vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd_pkg 0.5
-lsupply vdd_pkg vdd 0.5n
-* decoupling of the shared rail on the chip, with its series resistance
-cdecap vdd vdd_esr 200p
-resr vdd_esr 0 1
+.include $ROOT/benches/package.spice
 
 .option reltol=1e-3
 * The figure is a clock-edge count, so the whole-circuit decks' tolerance serves.

@@ -4,13 +4,9 @@ silver-tally mac: sixteen patterns with weights set by initial conditions
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/cases/mac.spice
 
-* supply through the package's resistance and inductance
+* supply
 vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd_pkg 0.5
-lsupply vdd_pkg vdd 0.5n
-* decoupling of the shared rail on the chip, with its series resistance
-cdecap vdd vdd_esr 200p
-resr vdd_esr 0 1
+.include $ROOT/benches/package.spice
 * The weights are set by initial conditions, so the run starts with the rail
 * already charged; from a discharged rail the stored cells fought their own
 * supply and the first step failed at ff_hot.

@@ -7,24 +7,16 @@ silver-tally mismatch: four conversions with mismatch drawn in every device
 * mismatch is drawn when the run asks for samples
 .param MC_MM_SWITCH=1
 
-* supply through the package's resistance and inductance
+* supply
 vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd_pkg 0.5
-lsupply vdd_pkg vdd 0.5n
-* decoupling of the shared rail on the chip, with its series resistance
-cdecap vdd vdd_esr 200p
-resr vdd_esr 0 1
+.include $ROOT/benches/package.spice
 * The weights are set by initial conditions, so the run starts with the rail
 * already charged; from a discharged rail the stored cells fought their own
 * supply and the first step failed at ff_hot.
 .ic v(vdd)={vdd} v(vdd_pkg)={vdd}
 
 .option reltol=1e-3
-* ngspice cuts trtol to 1 when XSPICE devices are present, and xtrtol sets it
-* back. At 7 the comparator latch read a +8.5 mV residue as negative. At 4,
-* with vntol 10 uV, abstol 10 pA and time steps of at most 1 ns, the whole mac
-* and ripple decks at tt read the codes they read at 3, but for one decision
-* on a zero residue each, at 15 % less CPU (doc/cpu_time.rst).
+* solver and tolerances as in the mac bench
 .options klu xtrtol=4 bypass=1 vntol=1e-5 abstol=1e-11
 .control
 set num_threads=1

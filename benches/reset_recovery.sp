@@ -3,13 +3,9 @@ silver-tally reset_recovery: START while busy, a reset inside a conversion, and 
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .include $ROOT/benches/fixture.spice
 
-* supply through the package's resistance and inductance
+* supply
 vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd_pkg 0.5
-lsupply vdd_pkg vdd 0.5n
-* decoupling of the shared rail on the chip, with its series resistance
-cdecap vdd vdd_esr 200p
-resr vdd_esr 0 1
+.include $ROOT/benches/package.spice
 * the rail starts charged, like the stored weights
 .ic v(vdd)={vdd} v(vdd_pkg)={vdd}
 
@@ -101,7 +97,8 @@ set num_threads=1
 save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.sump) v(xdut.sumn)
 tran 0.1n 805n 0 1n uic
 
-* Codes at cycle 9.6 of the first, third and fourth conversions
+* Codes at cycle 9.6 of the first, third and fourth conversions, judged by
+* scripts/conversions.py against tests/cases/reset_patterns.txt
 meas tran vdd_first find v(vdd) at=262n
 meas tran bit0_first find v(code0) at=262n
 meas tran bit1_first find v(code1) at=262n
@@ -109,6 +106,7 @@ meas tran bit2_first find v(code2) at=262n
 meas tran bit3_first find v(code3) at=262n
 meas tran bit4_first find v(code4) at=262n
 meas tran bit5_first find v(code5) at=262n
+echo "conversion 0 quiet $&bit5_first $&bit4_first $&bit3_first $&bit2_first $&bit1_first $&bit0_first $&vdd_first" >> codes.txt
 meas tran vdd_after find v(vdd) at=602n
 meas tran bit0_after find v(code0) at=602n
 meas tran bit1_after find v(code1) at=602n
@@ -116,6 +114,7 @@ meas tran bit2_after find v(code2) at=602n
 meas tran bit3_after find v(code3) at=602n
 meas tran bit4_after find v(code4) at=602n
 meas tran bit5_after find v(code5) at=602n
+echo "conversion 1 quiet $&bit5_after $&bit4_after $&bit3_after $&bit2_after $&bit1_after $&bit0_after $&vdd_after" >> codes.txt
 meas tran vdd_settled find v(vdd) at=802n
 meas tran bit0_settled find v(code0) at=802n
 meas tran bit1_settled find v(code1) at=802n
@@ -123,30 +122,7 @@ meas tran bit2_settled find v(code2) at=802n
 meas tran bit3_settled find v(code3) at=802n
 meas tran bit4_settled find v(code4) at=802n
 meas tran bit5_settled find v(code5) at=802n
-
-let half = vdd_first / 2
-let code_first = (bit0_first gt half) + 2 * (bit1_first gt half) + 4 * (bit2_first gt half)
-+ + 8 * (bit3_first gt half) + 16 * (bit4_first gt half) - 32 * (bit5_first gt half)
-let half = vdd_after / 2
-let code_after = (bit0_after gt half) + 2 * (bit1_after gt half) + 4 * (bit2_after gt half)
-+ + 8 * (bit3_after gt half) + 16 * (bit4_after gt half) - 32 * (bit5_after gt half)
-let half = vdd_settled / 2
-let code_settled = (bit0_settled gt half) + 2 * (bit1_settled gt half) + 4 * (bit2_settled gt half)
-+ + 8 * (bit3_settled gt half) + 16 * (bit4_settled gt half) - 32 * (bit5_settled gt half)
-echo "codes $&code_first $&code_after $&code_settled, ideal 28 28 14"
-
-* Largest code error of the three
-let error_first = abs(code_first - 28)
-let error_after = abs(code_after - 28)
-let error_settled = abs(code_settled - 14)
-let reset_code_error = error_first
-if error_after gt reset_code_error
-  let reset_code_error = error_after
-end
-if error_settled gt reset_code_error
-  let reset_code_error = error_settled
-end
-echo "reset_code_error_lsb = $&reset_code_error"
+echo "conversion 2 quiet $&bit5_settled $&bit4_settled $&bit3_settled $&bit2_settled $&bit1_settled $&bit0_settled $&vdd_settled" >> codes.txt
 
 * DONE only at cycle 9 of the first, third and fourth conversions. It must
 * stay low from the second START edge until cycle 9 of the third conversion.

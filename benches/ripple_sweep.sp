@@ -4,16 +4,12 @@ silver-tally ripple sweep: eight patterns quiet and at eight phases of 20 mV of 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/build/cases/ripple_sweep.spice
 
-* ripple source behind the package's resistance and inductance
+* ripple source
 * Amplitude and phase step between conversions, 7 ns before each START:
 * every pattern runs quiet once, then at 20 mV peak to peak at each of the
 * eight phases.
 bsupply vdd_src 0 v = {vdd} + v(ripple_pp)/2 * sin(2*3.14159265*25e6*time + v(ripple_phase)*3.14159265/180)
-rsupply vdd_src vdd_pkg 0.5
-lsupply vdd_pkg vdd 0.5n
-* decoupling of the shared rail on the chip, with its series resistance
-cdecap vdd vdd_esr 200p
-resr vdd_esr 0 1
+.include $ROOT/benches/package.spice
 * The weights are set by initial conditions, so the run starts with the rail
 * already charged; from a discharged rail the stored cells fought their own
 * supply and the first step failed at ff_hot.

@@ -46,17 +46,7 @@ icol1 rbl1 0 pwl(0 0 200n 0 200.3n {16*cell} 220n {16*cell} 220.3n 0 360n 0 360.
 icol2 rbl2 0 pwl(0 0 200n 0 200.3n {16*cell} 220n {16*cell} 220.3n 0 360n 0 360.3n {16*cell} 380n {16*cell} 380.3n 0
 + 520n 0 520.3n {16*cell} 540n {16*cell} 540.3n 0)
 
-* precharge devices and the array's own bitline load
-xpre0 rbl0 pre_n vref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre1 rbl1 pre_n vref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre2 rbl2 pre_n vref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre3 rbl3 pre_n vref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xprer rblr pre_n vref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ccell0 rbl0 0 8f
-ccell1 rbl1 0 8f
-ccell2 rbl2 0 8f
-ccell3 rbl3 0 8f
-ccellr rblr 0 8f
+.include $ROOT/benches/bitline_load.spice
 
 xsa vdd 0 vref rbl0 rbl1 rbl2 rbl3 rblr trk trkb xfer rsts
 + 0 0 0 0 dp4 0 0 dn dn dn sump sumn shift_add

@@ -118,7 +118,7 @@ First review
      - sar_ctrl's Icarus reset test with RST_N at cycles 1, 3 and 6 and
        START while busy; the reset_recovery bench, the whole circuit with
        START again at cycle 5 of one conversion and RST_N low at cycle 5 of
-       the next, then a new conversion (reset_code_error_lsb at tt, ss_cold
+       the next, then a new conversion (its code_error_lsb and reset_done_errors at tt, ss_cold
        and ff_hot).
    * - 11
      - The ripple bench as first planned needs 408 conversions, an hour on

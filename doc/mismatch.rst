@@ -77,3 +77,5 @@ Run: ``signoff sim signoff/silver_tally.toml mismatch --corner tt --samples 10 -
      - +0
 
 The largest error over every seed and pattern is 1 LSB.
+
+This page is written by scripts/mismatch_record.py from the run above.

@@ -16,6 +16,9 @@ point of its own cycle. At the START edge the ripple source stands at the
 listed phase plus 270 degrees in weight set A and plus 90 degrees in weight
 set B.
 
+The comparator and shift_add are simulated from their extracted layouts, every
+other block from its schematic.
+
 Run: ``make ripple-sweep`` from 2026-12-20 22:58 to 2026-12-21 00:01, at tt, ss_cold and ff_hot, through a configuration that included signoff/silver_tally.toml and added this bench before its entry was in that file (``signoff sim signoff/wip_sweep.toml ripple_sweep --corner tt,ss_cold,ff_hot -j 3``).
 
 tt
@@ -371,3 +374,5 @@ No shift exceeded 1 LSB at tt, ss_cold and ff_hot. The largest was 1 LSB.
 Every pattern whose code moved (MAC = -120, -64 and -24) has a MAC that is a
 multiple of 4, so its residue sits on the last decision's threshold and either
 neighbouring code is within the specification.
+
+This page is written by scripts/ripple_sweep_record.py from the run above.

@@ -44,7 +44,8 @@ def table(conversions, errors, command):
         lines += [f"   * - {conv.mac}", f"     - {conv.code}"]
         lines += [f"     - {sample[conv.index]:+d}" for sample in errors]
     worst = max(abs(value) for sample in errors for value in sample.values())
-    lines += ["", f"The largest error over every seed and pattern is {worst} LSB."]
+    lines += ["", f"The largest error over every seed and pattern is {worst} LSB.", "",
+              "This page is written by scripts/mismatch_record.py from the run above."]
     return "\n".join(lines) + "\n"
 
 

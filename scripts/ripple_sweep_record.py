@@ -93,6 +93,8 @@ def page(conversions, results, failures, args, ended):
             f"The phase is that of the ripple source. A conversion slot lasts {SLOT_CYCLES * PERIOD * RIPPLE_HZ:g} "
             "ripple periods, so every conversion of a weight set meets a given phase at the same point of its "
             f"own cycle. At the START edge the ripple source stands at the listed phase {where}.")
+    lines += paragraph("The comparator and shift_add are simulated from their extracted layouts, every other "
+                       "block from its schematic.")
     lines += [f"Run: ``{args.command}`` from {args.started} to {ended}, at {words(corners)}.", ""]
     for corner in corners:
         lines += [corner, "-" * len(corner), ""]
@@ -102,6 +104,7 @@ def page(conversions, results, failures, args, ended):
             found, shifts = results[corner]
             lines += corner_table(conversions, found, shifts, args.phases)
     lines += ["Verdict", "-------", ""] + verdict(conversions, results, failures, args.phases)
+    lines += ["This page is written by scripts/ripple_sweep_record.py from the run above."]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
