@@ -259,14 +259,14 @@ CI
 
 One run of `bash .ci/run` in a fresh clone with an empty HOME, with the
 locked limits beside it and nothing else on the machine, on 2026-12-21 from
-00:17 to 00:49: 31.8 minutes of wall time and 203 minutes of user CPU, exit 0.
+00:58 to 01:26: 28.2 minutes of wall time and 180 minutes of user CPU, exit 0.
 SIGNOFF PASS for the comparator and for shift_add, SIGNOFF OPEN for
 silver_tally, with both planted faults caught. At most eight ngspice
 processes ran at once (sampled every 10 s), every whole-circuit process held
 about 1.67 GB and the largest, the energy deck with sar_ctrl as transistors,
 2.13 GB; all ngspice processes together held at most 13.5 GB. Building, the
 tests, signoff/comparator.toml and signoff/shift_add.toml together took
-one minute.
+under a minute.
 
 .. list-table::
    :header-rows: 1
@@ -278,66 +278,69 @@ one minute.
      - Started, ended (minutes into the run)
    * - ripple
      - 3
-     - 64.5 min
-     - 21.8 min
-     - 9.6, 31.3
+     - 57.3 min
+     - 19.3 min
+     - 8.3, 27.7
    * - mac
      - 3
-     - 51.6 min
-     - 17.5 min
-     - 5.0, 23.9
+     - 46.4 min
+     - 15.8 min
+     - 4.0, 21.2
    * - main
      - 5
-     - 30.4 min
-     - 6.3 min
-     - 1.1, 11.1
+     - 27.5 min
+     - 6.0 min
+     - 0.9, 9.8
    * - write_hold
      - 5
-     - 21.2 min
-     - 5.4 min
-     - 1.0, 6.4
+     - 17.1 min
+     - 4.6 min
+     - 0.9, 5.5
    * - reset_recovery
      - 3
-     - 11.8 min
-     - 4.0 min
-     - 12.9, 20.8
+     - 9.5 min
+     - 3.2 min
+     - 11.4, 17.8
    * - rwl_droop
      - 3
-     - 7.4 min
-     - 2.7 min
-     - 19.8, 24.3
+     - 6.6 min
+     - 2.3 min
+     - 17.0, 21.3
    * - energy
      - 1
-     - 4.8 min
-     - 4.8 min
-     - 10.7, 15.5
+     - 4.3 min
+     - 4.3 min
+     - 9.3, 13.6
    * - latency
      - 2
-     - 4.7 min
-     - 2.5 min
-     - 7.1, 9.6
+     - 4.1 min
+     - 2.1 min
+     - 6.0, 8.4
    * - offset
      - 40
-     - 2.2 min
+     - 2.0 min
      - 0.1 min
-     - 7.4, 9.6
+     - 6.4, 8.3
    * - write_busy, shift_add_residue, shift_add_skew, read_port_mismatch, sar_ctrl_check, tgate_track
      - 53
-     - 3.6 min
-     - 0.5 min
-     - 11.1, 23.2
+     - 3.2 min
+     - 0.4 min
+     - 9.8, 20.4
 
 signoff starts the runs in an order of its own, which follows the
 specification's rows: write_hold, main, mac, latency and offset, then ripple.
 The three ripple runs, the longest, start once main's first runs and latency
 have ended, and their end sets the end of the whole run. With the d_cosim
-decks at xtrtol 4 and 1 ns steps, main's runs took 6.3 minutes at most
-against 9.4, so ripple started 9.6 minutes into the run instead of 13.3, and
-each ripple run took 21.8 minutes at most against 30.5.
+decks at xtrtol 4 and 1 ns steps, main's runs took 6.0 minutes at most
+against 9.4, so ripple started 8.3 minutes into the run instead of 13.3, and
+each ripple run took 19.3 minutes at most against 30.5.
 
-The three runs of 2026-12-20 before this change, each in a fresh clone on
-the same kind of machine, took 46.5 (17:19), 44.3 (18:48) and 46.2 (19:37)
-minutes of wall time and 264 to 270 minutes of user CPU, with ripple
-starting 13.3 minutes in. The figures of this run are the same, row for row,
-as those of a run of the same decks with `signoff run -j 5` beside three
-other simulations (23:10 to 23:53 on 2026-12-20).
+The run before it, on the commit before the package network and the bitline
+load were moved into shared includes (00:17 to 00:49 on 2026-12-21), took
+31.8 minutes and 203 minutes of user CPU with the same verdicts and the same
+figures, row for row; so did a run of the same decks with `signoff run -j 5`
+beside three other simulations (23:10 to 23:53 on 2026-12-20). The three runs
+of 2026-12-20 before the tolerance change, each in a fresh clone on the same
+kind of machine, took 46.5 (17:19), 44.3 (18:48) and 46.2 (19:37) minutes
+of wall time and 264 to 270 minutes of user CPU, with ripple starting 13.3
+minutes in.

@@ -13,7 +13,7 @@ A conversion takes nine cycles of a 50 MHz clock from the START edge to DONE. Th
 
 ## Results
 
-Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-21 (00:17 to 00:49, 31.8 minutes on 8 cores; the runs of 2026-12-20 before the d_cosim decks took their present tolerances took 44.3 to 46.5 minutes, doc/cpu_time.rst). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
+Unless a row says otherwise, the figures come from one run of `bash .ci/run` in a fresh clone with an empty HOME on 2026-12-21 (00:58 to 01:26, 28.2 minutes on 8 cores, and 31.8 minutes for the run of 00:17 on the commit before the deck clean-up; the runs of 2026-12-20 before the d_cosim decks took their present tolerances took 44.3 to 46.5 minutes, doc/cpu_time.rst). In that run the whole-circuit benches simulate the comparator and shift_add from their extracted layouts, and every other block from its schematic (leaf cells from xschem with junction areas and estimated wire loads, blocks in SPICE, kit models). shift_add is simulated from the project's own extraction: Magic's, with the junction areas distributed over each net's terminals and the fingers of each switch merged into one instance (layout/extract_shift_add.tcl, scripts/merge_parallel.py, doc/failures/dummy_diffusion.rst).
 
 | Row of the specification | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
