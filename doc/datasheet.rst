@@ -75,7 +75,7 @@ Ports
      - 50 MHz
    * - RST_N
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low, held low until VDD is up
    * - START
      - input
      - sampled on a rising CLK edge, ignored while BUSY is high
@@ -138,6 +138,10 @@ later, so that conversion gives no DONE and the next START converts
 normally. For example, with every weight at 7 and every row active, a reset at
 cycle 5 is followed by a conversion that reads 27 or 28 (MAC = 112 sits on a
 code threshold), the same as an undisturbed one.
+
+RST_N must be low while VDD comes up. The cycle counter cannot leave some of
+its unused states on its own, so a macro that powers up without a reset gives
+wrong codes until RST_N is pulsed.
 
 Figures
 -------
