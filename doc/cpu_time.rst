@@ -335,12 +335,27 @@ decks at xtrtol 4 and 1 ns steps, main's runs took 6.0 minutes at most
 against 9.4, so ripple started 8.3 minutes into the run instead of 13.3, and
 each ripple run took 19.3 minutes at most against 30.5.
 
-The run before it, on the commit before the package network and the bitline
-load were moved into shared includes (00:17 to 00:49 on 2026-12-21), took
-31.8 minutes and 203 minutes of user CPU with the same verdicts and the same
-figures, row for row; so did a run of the same decks with `signoff run -j 5`
-beside three other simulations (23:10 to 23:53 on 2026-12-20). The three runs
-of 2026-12-20 before the tolerance change, each in a fresh clone on the same
-kind of machine, took 46.5 (17:19), 44.3 (18:48) and 46.2 (19:37) minutes
-of wall time and 264 to 270 minutes of user CPU, with ripple starting 13.3
-minutes in.
+The next landing changed the datasheet alone, and its fresh-clone run
+(`bash .ci/run` with an empty HOME and the locked limits beside it, on
+2026-12-21 from 08:53 to 09:38) ran the same decks: 44.4 minutes of wall time
+and 280 minutes of user CPU, exit 0, with the same verdicts and both planted
+faults caught; the figure that each row of the README's results tables
+gives for its worst corner read the same from its reports. Every long bench
+took 1.4 to 1.6 times its time in the run of 00:58 (ripple 30.6 minutes at
+most, starting 13.0 minutes in and ending at 43.6; mac 23.4, main 8.4 and
+write_hold 7.2 at most; the build, the tests and the two block
+configurations about 1.6 minutes), so the difference lies with the machine
+and not with the decks, and the run ended 0.6 minutes inside the budget of
+45. At most eight ngspice processes ran at once (sampled every 10 s), each
+whole-circuit process held about 1.67 GB, the energy deck 2.13 GB, and all
+together at most 13.8 GB.
+
+The run before the one of 00:58, on the commit before the package network
+and the bitline load were moved into shared includes (00:17 to 00:49 on
+2026-12-21), took 31.8 minutes and 203 minutes of user CPU with the same
+verdicts and the same figures, row for row; so did a run of the same decks
+with `signoff run -j 5` beside three other simulations (23:10 to 23:53 on
+2026-12-20). The three runs of 2026-12-20 before the tolerance change, each
+in a fresh clone on the same kind of machine, took 46.5 (17:19), 44.3
+(18:48) and 46.2 (19:37) minutes of wall time and 264 to 270 minutes of
+user CPU, with ripple starting 13.3 minutes in.
