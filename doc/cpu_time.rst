@@ -340,15 +340,16 @@ The next landing changed the datasheet alone, and its fresh-clone run
 2026-12-21 from 08:53 to 09:38) ran the same decks: 44.4 minutes of wall time
 and 280 minutes of user CPU, exit 0, with the same verdicts and both planted
 faults caught; the figure that each row of the README's results tables
-gives for its worst corner read the same from its reports. Every long bench
-took 1.4 to 1.6 times its time in the run of 00:58 (ripple 30.6 minutes at
-most, starting 13.0 minutes in and ending at 43.6; mac 23.4, main 8.4 and
-write_hold 7.2 at most; the build, the tests and the two block
-configurations about 1.6 minutes), so the difference lies with the machine
-and not with the decks, and the run ended 0.6 minutes inside the budget of
-45. At most eight ngspice processes ran at once (sampled every 10 s), each
-whole-circuit process held about 1.67 GB, the energy deck 2.13 GB, and all
-together at most 13.8 GB.
+gives for its worst corner read the same from its reports. The longest run
+of every bench of a minute or more took 1.4 to 1.7 times its time in the run
+of 00:58 (ripple 30.6 minutes, starting 13.0 minutes in and ending at 43.6;
+mac 23.4, main 8.4, write_hold 7.2, reset_recovery 5.4; the first bench
+started 1.6 minutes in, after the build, the tests and the two block
+configurations), so the difference lies with the machine and not with the
+decks, and the run ended 0.6 minutes inside the budget of 45. At most
+eight ngspice processes ran at once (sampled every 10 s), each whole-circuit
+process held about 1.67 GB, the energy deck 2.13 GB, and all together at
+most 13.8 GB.
 
 The run before the one of 00:58, on the commit before the package network
 and the bitline load were moved into shared includes (00:17 to 00:49 on
